@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed by reading alone before any design work, and again later by a second reading of the plan and the specification. Each fault below was shown by a concrete failing case. The table gives the fix taken into the design and the test or run that covers it. A run marked "to come" belongs to a part that is not built yet, and the same item stands in ``signoff/pending`` until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The strobe path had a rail-to-rail stage, an inverter and the slicer aperture that the data path lacked (140 to 260 ps at ss), and odd-mode crosstalk moves the DQ eye a further 40 to 60 ps against the quiet strobe line. The slicers sampled in the next bit's crossing.
+     - Blocks prbs at ss
+     - Both paths are rx_preamp, rx_level and the same buffers with the same loads. The sampling instant must lie 0.1 UI inside each edge of the far-pad eye at every corner.
+     - Built: the lane prints sample_offset_ui, sample_margin_ui and the eye at every corner of the sign-off run. Rows prbs_tt and prbs.
+   * - R2
+     - End taps of 55.000 % and 90.000 % fail their rows with one ohm of wiring or with off-switch leakage at 105 °C.
+     - Blocks vref_low and vref_high
+     - 177 identical units (97, 63, 17), taps from 54.80 % to 90.40 % in steps of 0.565 %.
+     - Built: vref bench at every corner and over the 20-sample mismatch run.
+   * - R3
+     - Five trim bits in 3 % steps span at most 1.9 to 1 against a 2 to 1 spread of device drive, so the ss loop rails and times out.
+     - Blocks the impedance rows
+     - Six trim bits, steps of at most 2 % of the leg conductance, span of at least 2.2 to 1 with two spare codes at each end.
+     - Built: leg_table bench and the codes that the lane prints at every corner. The impedance rows on the logic's codes are to come with the model.
+   * - R4
+     - The tracking loop stops a whole step from the target, and the pull-down is trimmed against the pull-up replica, so the errors add (37.45 ohm).
+     - Blocks pd_impedance
+     - The pull-up keeps the stronger of its dithering codes and the pull-down the weaker. The replica leg carries seven times the pad-bus resistance.
+     - The lane's DC sweep applies the end-code rule. zq_cal, the logic case and the impedance rows are to come.
+   * - R5
+     - Two full 64-code Vref sweeps take 48.6 us, 61.4 us with both ZQ phases timed out.
+     - Blocks training
+     - Coarse then fine search, 22 codes and 8.4 us a direction. A 40 mV step settles to 1 mV within 200 ns.
+     - vref_settle bench at the corner (built). Training row and the logic case with the window at each end to come.
+   * - R6
+     - The self-synchronising checker predicts zeros from zeros, so a dead strobe or an idle line passes every code and moves the trained Vref 75 mV low.
+     - Hides the failure the flag is for
+     - A code passes only with the checker locked and the ones count of a PRBS7 period (see S1). ZQ phases have a fixed length.
+     - Logic cases for a dead strobe, a constant line and a late transmitter, to come.
+   * - R7
+     - A fixed strobe threshold near 74.4 % gives 0.096 UI of duty error when the far-pad mid level moves to 0.73 or 0.78 VDDQ.
+     - Degrades margin
+     - The strobe's rx_vref has a code port. It holds 75.5 % during training and takes the trained DQ code after it.
+     - Built: the strobe has its own rx_vref on the DQ code, and the lane prints strobe_duty_error_ui at every corner.
+   * - R8
+     - Mode bits from 100 MHz flip-flops spread 540 ps over corners, so a turnaround can add or cut a strobe edge.
+     - Degrades margin at every turnaround
+     - Mode changes are retimed in the 800 MHz domain, with a strobe preamble and postamble of one half-cycle.
+     - Retiming is built into tx_predrv. The turnaround bench is to come.
+   * - R9
+     - The model sampled at the far-pad strobe crossing, without the receiver path delays.
+     - Hides R1
+     - The model places its sampler from the measured pad-to-slicer delays.
+     - To come with the model (model_agreement row).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A 128-bit check of error-free PRBS7 holds 64 ones when it starts on a zero and 65 when it starts on a one, so a rule of exactly 64 ones rejects about half of the good codes and the trained centre can sit 3.5 codes low.
+     - Degrades margin, silently
+     - The ones are counted over exactly 127 bits of the error-free check, which always hold 64.
+     - Logic case starting the check at all 127 phases, to come with the logic.
+   * - S2
+     - One strobe serves eight slices, but a lane with one slice loads clk_e and clk_o with one slicer each. With 150 fF more, the clocks arrive about 100 ps later than the data and the sampling margin is gone, while every row still passes.
+     - Blocks prbs in use
+     - The lane loads clk_e and clk_o with seven more slicers and the estimated clock wire across eight slices. rx_strobe has clock buffers for that load, and rx_frontend carries the same buffers with an equal dummy load.
+     - Built: the lane's sample_offset_ui and sample_margin_ui at every corner, and the energy row counting the buffers in the strobe path.
+   * - S3
+     - Received bytes leave the deserialiser on the strobe and are captured on the local clk200 with no crossing, so at some corners and divider phases the gearbox takes a mix of two bytes.
+     - Corrupts data
+     - The divided strobe enters the logic with des_data, which is written into a small FIFO in the strobe domain and read on clk200. The strobe postamble writes the last byte.
+     - Logic case over corner delays and the four divider phases, to come.
+   * - S4
+     - Nothing sets the word boundary at the receiver, so a strobe that starts one cycle into the word delivers 16'h4000 for 16'h0001 with rx_valid high, while training and the PRBS rows pass.
+     - Corrupts data
+     - After Vref training each direction sends a marker word, and the receiver shifts its bit and byte boundary until the marker matches. The strobe starts and stops only on 16-bit word boundaries.
+     - Logic case with the strobe started at each bit offset, to come.
+   * - S5
+     - Both dies run the same logic with no port saying which sends first, and a search that stops at the first failing code lets die B start sending while die A still drives, for 1.5 us of contention and a Vref up to 1.5 codes low.
+     - Degrades margin, driver contention
+     - A role input selects which die sends first. Each direction has a fixed 22-code slot on both dies, whatever the search finds, and both dies sit in odt in a short gap between slots.
+     - Logic case of two dies with unequal windows, to come.
