@@ -8,7 +8,7 @@ UNITS := $(patsubst tests/unit/%_test.cpp,%,$(wildcard tests/unit/*_test.cpp))
 tool_sources = $(wildcard tools/$(1)/*.cpp)
 tool_library = $(filter-out tools/$(1)/main.cpp,$(call tool_sources,$(1)))
 
-.PHONY: all tools unit test lane clean
+.PHONY: all tools unit test lane channel plots clean
 all: tools
 
 tools: $(addprefix $(BUILD)/bin/,$(TOOLS))
@@ -38,5 +38,28 @@ test: unit
 lane: tools
 	signoff sim signoff/tayra.toml lane --corner tt
 
+channel: $(BUILD)/bin/changen
+	$(BUILD)/bin/changen --output channel/chan_pkg.spice
+
+# AC file of the channel bench, from signoff sim signoff/tayra.toml channel --corner tt
+CHANNEL_RUN ?= $(BUILD)/signoff/tayra.sim.channel/spec/channel/tt
+
+plots: leg_plot
+	python3 doc/plots/channel_plot.py $(CHANNEL_RUN) doc/plots/channel.png
+
+# leg tables at tt, ss and ff; every signoff sim empties its run folder, so each table is copied out first
+LEG_CONFIG ?= signoff/tayra.toml
+LEG_RUNS = $(BUILD)/signoff/$(basename $(notdir $(LEG_CONFIG))).sim.leg_table/spec/leg_table
+
+.PHONY: leg_plot
+leg_plot: tools
+	@for corner in tt ss ff; do \
+		signoff sim $(LEG_CONFIG) leg_table --corner $$corner || exit 1; \
+		mkdir -p $(BUILD)/plots/leg_table/$$corner; \
+		cp $(LEG_RUNS)/$$corner/leg_table.dat $(BUILD)/plots/leg_table/$$corner/ || exit 1; \
+	done
+	python3 doc/plots/leg_plot.py $(BUILD)/plots/leg_table doc/plots/leg_table.png
+
 clean:
 	rm -rf $(BUILD)
+

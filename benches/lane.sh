@@ -20,9 +20,9 @@ clock_start=2e-9
 data_offset=300e-12
 rx_bias=50u
 strobe_bias=50u
-slicer_inputs=""
-slicer_p=""
-slicer_n=""
+slicer_p="v(xlane.xdq_rx_b.xfe.data_p)"
+slicer_n="v(xlane.xdq_rx_b.xfe.data_n)"
+slicer_inputs="$slicer_p $slicer_n"
 
 fail() {
     echo "lane: $*" >&2
@@ -89,7 +89,7 @@ bits_of() {
 deck_start legs
 body "$root/benches/leg_table.sp" >>"$run/legs/deck.sp"
 simulate legs
-"$bin/legtable" "$run/legs/leg_table.dat" >"$run/legs/codes.txt" || fail "legtable failed"
+"$bin/legtable" "$run/legs" >"$run/legs/codes.txt" || fail "legtable failed"
 pu_code=$(figure "$run/legs/codes.txt" pu_code)
 pd_code=$(figure "$run/legs/codes.txt" pd_code)
 
@@ -147,7 +147,7 @@ clock() {
     local name=$1 period=$2 delay=$3 phase=$4
     local low=0 high={vdd}
     [ "$phase" = b ] && { low={vdd}; high=0; }
-    echo "v${name}_src ${name}_src 0 pulse($high $low $delay 50p 50p {$period/2-50p} $period)"
+    echo "v${name}_src ${name}_src 0 pulse($high $low {$delay} 50p 50p {$period/2-50p} $period)"
     echo "r${name}_src ${name}_src ${name}_in 50"
     echo "x${name}_inv ${name}_in 0 0 vbench vbench $name sky130_fd_sc_hd__inv_4"
 }
@@ -158,8 +158,8 @@ inverted_input() {
     echo "x${name}_inv ${name}_in 0 0 vbench vbench $name sky130_fd_sc_hd__inv_4"
 }
 
-supplies="vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a vdd_idle_a vddq_idle_a
-vdd_ser_b vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b"
+supplies="vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a
+vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b"
 
 bench() {
     echo ".include $root/channel/chan_pkg.spice"
@@ -189,13 +189,11 @@ bench() {
     bits_of "$vref_code" vref_code
     bits_of "$vref_code" dqs_vref_code
 
-    # bias currents through a real source impedance; die A's receivers are off
+    # bias currents through a real source impedance
     echo "iib_b vbench ibias_b dc $rx_bias"
     echo "rib_b vbench ibias_b 1meg"
     echo "iib_strobe_b vbench ibias_strobe_b dc $strobe_bias"
     echo "rib_strobe_b vbench ibias_strobe_b 1meg"
-    echo "rib_a ibias_a 0 1meg"
-    echo "rib_strobe_a ibias_strobe_a 0 1meg"
 
     # neighbours behind 34 ohm, terminated by 34 ohm to VDDQ; quiet lines beside DQS
     echo "rnb1_a nb1_src nb1_a 34"
@@ -210,7 +208,7 @@ bench() {
     echo "+ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6"
     echo "+ vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5"
     echo "+ dqs_vref_code0 dqs_vref_code1 dqs_vref_code2 dqs_vref_code3 dqs_vref_code4 dqs_vref_code5"
-    echo "+ ibias_a ibias_strobe_a ibias_b ibias_strobe_b"
+    echo "+ ibias_b ibias_strobe_b"
     echo "+ nb1_a nb2_a nb1_b nb2_b qn1_a qn2_a qn1_b qn2_b"
     echo "+ pad_a pad_b dqs_a dqs_b vref_b dqs_vref_b clk_e clk_o q_e q_o"
     echo "+ $(echo $supplies) 0 tayra_lane"
@@ -226,7 +224,7 @@ deck_start timing
     done
     echo "vnb1 nb1_src 0 {vdd}"
     echo "vnb2 nb2_src 0 {vdd}"
-    echo ".tran 5p 30n 0 10p"
+    echo ".tran 5p 30n 0 20p"
     echo ".control"
     echo "run"
     echo "let swing = $vdd - $near_zero"
@@ -252,7 +250,7 @@ stop=$(awk -v t="$neighbour_start" -v n="$words" -v u="$ui" 'BEGIN { printf "%.4
 {
     bench
     echo ".include $run/lane/stimulus.spice"
-    echo ".tran 5p $stop 0 10p"
+    echo ".tran 5p $stop 0 20p"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -276,7 +274,7 @@ for supply in vdd_ser_a vdd_load_b; do
 done
 
 "$bin/lanemeas" --waves "$run/lane/lane.dat" --bits "$run/lane/sent.txt" --ui "$ui" --vdd "$vdd" \
-    --skip "$skip" --lag-max 64 --min-bits 254 \
+    --skip "$skip" --lag-max 63 --min-bits 254 \
     --pad 'v(pad_b)' --vref 'v(vref_b)' --q-even 'v(q_e)' --q-odd 'v(q_o)' \
     --clk-even 'v(clk_e)' --clk-odd 'v(clk_o)' --slicer-p "$slicer_p" --slicer-n "$slicer_n" \
     "${energy[@]}" >"$run/lane/figures.txt" || fail "lanemeas failed"

@@ -38,3 +38,8 @@ Word boundary
 -------------
 
 The transmitter starts and stops the strobe only on a 16-bit word boundary. After Vref training, each direction sends the marker word 16'hA5C3 for 32 words. The receiver shifts its bit boundary (0 to 7) and its byte order until the marker is received twice in a row, and raises rx_valid only after that. A marker that is never found sets train_fail.
+
+Vref settling
+-------------
+
+rx_vref settles a step of 40 mV within 200 ns, but a jump of more than about 150 mV near the bottom of the range takes up to 270 ns at ss (vref_settle bench and the notes on rx_vref). The search therefore waits 400 ns after the first code of a fine search, when it jumps back from the coarse pass to a window edge, and 200 ns after every other code change.

@@ -4,11 +4,11 @@
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6
 + vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5
 + dqs_vref_code0 dqs_vref_code1 dqs_vref_code2 dqs_vref_code3 dqs_vref_code4 dqs_vref_code5
-+ ibias_a ibias_strobe_a ibias_b ibias_strobe_b
++ ibias_b ibias_strobe_b
 + nb1_a nb2_a nb1_b nb2_b qn1_a qn2_a qn1_b qn2_b
 + pad_a pad_b dqs_a dqs_b vref_b dqs_vref_b clk_e clk_o q_e q_o
-+ vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a vdd_idle_a vddq_idle_a
-+ vdd_ser_b vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b vss
++ vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a
++ vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b vss
 
 * die A drives
 xdq_tx_a d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b mode_a0 mode_a1
@@ -18,22 +18,22 @@ xdqs_tx_a clk800q clk800qb mode_a0 mode_a1
 + pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 dqs_a vdd_dqs_tx_a vddq_dqs_a vss tayra_dqs_tx
 
-* die A receivers, unbiased while it drives
-xdq_rx_a pad_a vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 clk_e_a clk_o_a ibias_a
-+ q_e_a q_o_a vref_a vddq_idle_a vdd_idle_a vss tayra_dq_rx
-xdqs_rx_a dqs_a dqs_vref_code0 dqs_vref_code1 dqs_vref_code2 dqs_vref_code3 dqs_vref_code4 dqs_vref_code5 ibias_strobe_a
-+ clk_e_a clk_o_a dqs_vref_a vddq_idle_a vdd_idle_a vss tayra_dqs_rx
-cq_e_a q_e_a vss 10f
-cq_o_a q_o_a vss 10f
+* die A receivers are idle while it drives, so only their input loads are kept
+cin_a pad_a vss 30f
+cin_dqs_a dqs_a vss 30f
 
 * package, DQ between its neighbours and DQS beside quiet lines
 xchan_dq nb1_a pad_a nb2_a nb1_b pad_b nb2_b vss chan_pkg
 xchan_dqs qn1_a dqs_a qn2_a qn1_b dqs_b qn2_b vss chan_pkg
 
-* die B terminates; both dies run from the bench clocks and its idle data is held low
-xdq_tx_b vss vss vss vss vss vss vss vss clk200 clk200b clk400 clk400b clk800 clk800b mode_b0 mode_b1
-+ pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
-+ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 pad_b vdd_ser_b vdd_predrv_b vddq_b vss tayra_dq_tx
+* die B terminates, its pre-drivers in odt; its serialiser idles, so only the
+* pre-driver and driver are kept, with the ignored data input held low
+xpredrv_b vss mode_b0 mode_b1 clk800 clk800b vdd_predrv_b vss pu_on_b_b pd_on_b_b tx_predrv
+xdrv_b pad_b pu_on_b_b pd_on_b_b pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
++ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 vddq_b vss tx_drv
+xesd_b pad_b vddq_b vss io_esd
+cpu_on_b_b pu_on_b_b vss 9f
+cpd_on_b_b pd_on_b_b vss 9f
 xdqs_tx_b clk800q clk800qb mode_b0 mode_b1
 + pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 dqs_b vdd_dqs_tx_b vddq_dqs_b vss tayra_dqs_tx
