@@ -32,7 +32,7 @@ io_esd first had 40 um² diodes (two 10 um by 2 um stripes each). The pad_cap be
 
 Each leg first made its finger enables with a static nand2 and inverter per code bit and fed them to a nand2 with the leg input, which took 73 MOSFET instances in a pull-up leg and 85 in a pull-down leg, 1106 in tx_drv and about 4400 in the lane with its four drivers. Those static gates dominated the transistor lane's run time, because ngspice evaluates every MOSFET at every Newton iteration, whether it switches or not. The final gates now take leg_en and the code bit directly (a nand3 on every finger, a nand2 on the main branch), and the stacks of a leg share one leg_en footer, which leaves 43 and 55 instances a leg and 686 in tx_drv.
 
-With the code nfets twice as wide as the signal nfet in both legs and the footers at the matching sum, the tx_edges bench at tt gave a 57.7 ps rising pad edge, against 55.6 ps from the same bench and pre-driver with the old legs. Code nfets three times as wide in the pull-up made it 58.4 ps, so a pull-up that turns on early stretches the edge. The pull-up code nfets are now as wide as its signal nfets, with the footer at their sum, and the pull-down keeps the doubled code nfets. This gave the figures below. The rising edge at ss is 2.4 ps slower, toward the 60 to 100 ps aim. The leg_table bench gave the same codes and leg resistances at all three corners (pu 26, pd 23 at tt), and pad_cap at tt gave the same 1294 fF for the idle driver.
+With the code nfets twice as wide as the signal nfet in both legs and the footers at the matching sum, the tx_edges bench at tt gave a 57.7 ps rising pad edge, against 55.6 ps from the same bench and pre-driver with the old legs. Code nfets three times as wide in the pull-up made it 58.4 ps, so a pull-up that turns on early stretches the edge. The pull-up code nfets are now as wide as its signal nfets, with the footer at their sum, and the pull-down keeps the doubled code nfets. This gave the figures below. The rising edge at ss is 2.4 ps slower, toward the 60 to 100 ps aim. The leg_table bench gave the same codes and leg resistances at all three corners (pu 26, pd 23 at tt), and pad_cap at tt gave the same 1294 fF for the idle driver. A probe deck at tt with leg_en low, every code bit high and both inputs asserted let 1.4 nA (pull-up) and 0.1 nA (pull-down) through the legs at 0.5 VDDQ.
 
 | tx_edges | tt, old | tt, new | ss, old | ss, new | ff, old | ff, new |
 |---|---|---|---|---|---|---|

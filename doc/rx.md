@@ -1,0 +1,73 @@
+# Receiver
+
+The DQ receiver (rx_frontend) and the strobe receiver (rx_strobe) are built from the same chain, so that the delays from the DQ and DQS pads to the slicers track over corners. Each pad is compared with its own Vref in rx_preamp, rx_level turns the differential output into complementary rail-to-rail signals, and two rx_clkbuf stages drive the heavy nets. In rx_strobe those nets are clk_e and clk_o, each loaded by eight slicers and the clock wire across the eight slices. In rx_frontend the same buffers drive the slicer data inputs, and each data net carries a dummy load equal to the seven other slicers and the wire. One more rx_clkbuf ahead of each data buffer delays the data by about the slicer's aperture. Two StrongARM slicers with NAND SR latches then sample the data, slicer_e on clk_e and slicer_o on clk_o.
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| rx_preamp | inp inn ibias vdd vss outp outn | two differential stages with res_high_po loads, 200 uA each, tails mirrored from ibias |
+| rx_level | inp inn ibias vdd vss outp outn | two NMOS-input comparators with swapped inputs, 100 uA each, output inverters and a weak cross-coupled pair |
+| rx_clkbuf | in vdd vss out | two inverters, the last one 8/24 um |
+| rx_clkload | clk vdd vss | the gate load that one slicer puts on its clock |
+| rx_slicer | inp inn clk vdd vss outp outn | StrongARM latch, precharged while clk is low |
+| rx_srlatch | s_b r_b vdd vss q qb | NAND SR latch, s_b from slicer outn and r_b from slicer outp |
+| rx_frontend | pad vref clk_e clk_o ibias vdd vss q_e q_o | rx_preamp, rx_level, four rx_clkbuf, dummy loads, two slicers and two SR latches |
+| rx_strobe | dqs_pad vref ibias vdd vss clk_e clk_o | rx_preamp, rx_level and two rx_clkbuf |
+
+The ibias port of rx_preamp is the diode of the bias mirror, so the bias current flows into it. The ibias port of rx_level is a gate connection to the same net and takes no current. q is high when the pad was above Vref at the rising edge of the slicer's clock. clk_e rises after a rising DQS edge and clk_o after a falling one.
+
+## Bias and supply
+
+Each of rx_frontend and rx_strobe takes 50 uA at ibias, sunk by an NMOS diode near 0.76 V. The testbenches supply it from the block's own vdd through a current source with 1 Mohm in parallel, so it is counted in the block's current. The static current of the chain is 650 uA, and the rest is switching current in the buffers and slicers.
+
+## Pre-amplifier
+
+Both stages have the same sizes and currents. The first-stage pair uses low-threshold devices, because with Vref at 55 % of VDDQ at ss a standard pair leaves the tail mirror in triode. The second stage sees its input near 1.5 V and uses standard devices. The pair devices are 10/0.3 um, and the first stage sets most of the input-referred offset (about 5 mV sigma).
+
+When the pad is above Vref, the first-stage tail follows the pad. A 16 fF MIM capacitor from the pad to that tail pulls it down with a falling pad. Without it the tail current alone slews the tail, and falling edges lag rising ones by about 40 ps, which appears as strobe duty error. The capacitor adds about 9 fF at the pad.
+
+## Matching and sampling
+
+The data path and the strobe path are the same circuits with the same loads up to the slicer pins, except for one aperture buffer in the data path. The clock wire across eight slices is estimated at 150 fF per phase and sits in the testbench, while rx_frontend carries a 150 fF MIM copy of it on each data net. The slicer decides where data_p and data_n cross, and the clocks are timed at mid-rail, so rx_level and rx_clkbuf are sized for nearly equal rise and fall times and the weak cross-coupled pair in rx_level aligns the two complementary edges.
+
+With rail-to-rail inputs the StrongARM decides well after its clock crosses mid-rail, because its integration phase lasts until one side has discharged. benches/rx_aperture.sp finds this aperture at 58 ps at tt, 85 ps at ss and 48 ps at ff. An extra rx_clkbuf between rx_level and each data buffer delays the data by about the same amount, and because it is the same cell, rx_level still drives exactly one rx_clkbuf input, as in rx_strobe. strobe_skew_ps therefore reads positive by design. The sampling instant, taken as the clock edge plus the aperture, then lies within 26 ps of the centre of the data eye at the slicer inputs for both slicers at every corner, where without the extra buffer it lay 53 to 91 ps late.
+
+The DQS pad crosses 0.5 UI after the DQ pad, and the paths carry this offset to the slicers, so each slicer decides near the middle of the data eye at its inputs. With the testbench waveforms the nearest data crossing is at least 270 ps from every sampling instant. A data change after the decision cannot flip a regenerated StrongARM, and the SR latch holds q while the slicer precharges.
+
+## Results
+
+All figures are from the schematics with estimated wire loads. benches/rx_path.sp compares 46 bits, which shows function but no error rate.
+
+| Figure | tt | ss | ff | Testbench |
+|---|---|---|---|---|
+| preamp_gain (worst over Vref) | 5.29 | 5.07 | 4.68 | benches/rx_preamp_ac.sp |
+| preamp_bw_ghz (worst over Vref) | 1.86 | 1.57 | 2.19 | benches/rx_preamp_ac.sp |
+| preamp_cin_ff | 25.9 | 27.4 | 24.3 | benches/rx_preamp_ac.sp |
+| preamp_offset_mv, sigma of 30 samples | 4.95 | 5.10 | not run | benches/rx_preamp_ac.sp |
+| rx_errors over 46 bits | 0 | 0 | 0 | benches/rx_path.sp |
+| strobe_skew_ps | +79.8 | +111.2 | +53.3 | benches/rx_path.sp |
+| slicer_aperture_ps | 57.7 | 85.2 | 47.6 | benches/rx_aperture.sp |
+| strobe_duty_error_ui | 0.039 | 0.033 | 0.039 | benches/rx_path.sp |
+| rx_current_ma | 1.25 | 1.24 | 1.27 | benches/rx_path.sp |
+| strobe_current_ma | 1.59 | 1.53 | 1.66 | benches/rx_path.sp |
+| t_resolve_ps | 142 | 196 | 108 | benches/resolve.sp |
+| wrong_decisions | 0 | 0 | 0 | benches/resolve.sp |
+| t_resolve_ps, 4 of the 30 mismatch samples, before the aperture buffer | not run | 190 to 192 | not run | benches/resolve.sp |
+
+At 1.6 Gb/s and 1.8 V, rx_current_ma gives 1.4 pJ/bit at tt, and an eighth of rx_strobe gives 0.22 pJ/bit. The strobe current does not include the seven other slices on each phase, which draw their evaluation current from their own supplies.
+
+The duty error comes mostly from the residual difference between rising and falling pad edges in the pre-amplifier (20 to 25 ps between clk_e and clk_o). clk_o carries it in full, while the data crossing carries half of it, so slicer_o samples about 20 ps later in the eye than slicer_e. The MIM dummy wire also follows the capacitance corner while the testbench wire is a fixed 150 fF, which moves the data by about 5 ps against the clocks at ss and ff.
+
+## Testbenches
+
+| Testbench | Figures |
+|---|---|
+| benches/rx_preamp_ac.sp | preamp_gain and preamp_bw_ghz (the worst over Vref at 55, 75.5 and 90 % of VDDQ), preamp_cin_ff at 800 MHz, preamp_offset_mv |
+| benches/rx_path.sp | rx_errors over rx_bits, strobe_skew_ps, strobe_duty_error_ui, rx_current_ma, strobe_current_ma, path_delay_ps |
+| benches/resolve.sp | t_resolve_ps, wrong_decisions |
+| benches/rx_aperture.sp | slicer_aperture_ps, the data crossing against the clock at mid-rail at which the decision flips |
+
+benches/rx_path.sp drives the DQ pad with 48 PRBS7 bits (80 ps edges) and the DQS pad with an 800 MHz square wave 0.5 UI later, both from VDDQ down to 0.51 VDDQ. Both Vref inputs are ideal sources at 75.5 % of VDDQ, which keeps the run near one minute. The seven other slices on each phase are rx_slicer and rx_srlatch instances with their data inputs tied to the rails. The first two bits are not compared. strobe_skew_ps is the mean of the rising and falling data delays (pad crossing to the data_p and data_n crossing) less the delay from the DQS pad to clk_e or clk_o at mid-rail, whichever differs more. strobe_duty_error_ui compares the interval from clk_e to clk_o with one UI.
+
+benches/resolve.sp holds the pad at Vref +40 mV and -40 mV for two clock periods each, so every decision of both slicers differs from its previous one. Vref comes from rx_vref at codes 0, 36 and 63. The clocks come through 50 ohm with 50 ps edges, a small inverter in the testbench and rx_clkbuf, with the eight-slice load. A decision that does not toggle q within 600 ps, or toggles it the wrong way, counts as wrong and as 1000 ps.
