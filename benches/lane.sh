@@ -161,7 +161,7 @@ inverted_input() {
 supplies="vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a
 vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b"
 
-bench() {
+sources() {
     echo ".include $root/channel/chan_pkg.spice"
     for file in "$root"/spice/top/*.spice; do echo ".include $file"; done
     echo ".include $cells"
@@ -202,6 +202,9 @@ bench() {
     echo "rnb2_b nb2_b vterm 34"
     for quiet in qn1_a qn2_a qn1_b qn2_b; do echo "r$quiet $quiet vterm 34"; done
 
+}
+
+lane_instance() {
     echo "xlane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b clk800q clk800qb"
     echo "+ mode_a0 mode_a1 mode_b0 mode_b1"
     echo "+ pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
@@ -214,17 +217,33 @@ bench() {
     echo "+ $(echo $supplies) 0 tayra_lane"
 }
 
-# transmitter pad timing and edge: three words of ones, then zeros from word 3
+
+# die A's data transmitter into the channel and die B's termination alone
+timing_instance() {
+    echo "xdq_tx_a d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b mode_a0 mode_a1"
+    echo "+ pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
+    echo "+ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 pad_a vdd_ser_a vdd_predrv_a vddq_a 0 tayra_dq_tx"
+    echo "cin_a pad_a 0 30f"
+    echo "xchan nb1_a pad_a nb2_a nb1_b pad_b nb2_b 0 chan_pkg"
+    echo "xpredrv_b 0 mode_b0 mode_b1 clk800 clk800b vdd_predrv_b 0 pu_on_b_b pd_on_b_b tx_predrv"
+    echo "xdrv_b pad_b pu_on_b_b pd_on_b_b pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
+    echo "+ leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 vddq_b 0 tx_drv"
+    echo "xesd_b pad_b vddq_b 0 io_esd"
+    echo "cin_b pad_b 0 30f"
+}
+
+# transmitter pad timing and edge: two words of ones, then zeros from word 2
 deck_start timing
 {
-    bench
-    switch=$(awk -v c="$clock_start" -v o="$data_offset" 'BEGIN { printf "%.6e", c + 15e-9 + o }')
+    sources
+    timing_instance
+    switch=$(awk -v c="$clock_start" -v o="$data_offset" 'BEGIN { printf "%.6e", c + 10e-9 + o }')
     for lane in 0 1 2 3 4 5 6 7; do
         echo "vd$lane d${lane}_src 0 pwl(0 0 $switch 0 {$switch+50p} {vdd})"
     done
     echo "vnb1 nb1_src 0 {vdd}"
     echo "vnb2 nb2_src 0 {vdd}"
-    echo ".tran 5p 30n 0 20p"
+    echo ".tran 5p 24n 0 20p"
     echo ".control"
     echo "run"
     echo "let swing = $vdd - $near_zero"
@@ -239,7 +258,7 @@ fall_mid=$(figure "$run/timing/log.txt" fall_mid)
 fall_20=$(figure "$run/timing/log.txt" fall_20)
 fall_80=$(figure "$run/timing/log.txt" fall_80)
 edge=$(awk -v a="$fall_20" -v b="$fall_80" 'BEGIN { printf "%.4e", (b - a) / 0.6 }')
-neighbour_start=$(awk -v t="$fall_mid" -v e="$edge" -v u="$ui" 'BEGIN { printf "%.6e", t - 24 * u - e / 2 }')
+neighbour_start=$(awk -v t="$fall_mid" -v e="$edge" -v u="$ui" 'BEGIN { printf "%.6e", t - 16 * u - e / 2 }')
 
 # the lane
 deck_start lane
@@ -248,7 +267,8 @@ deck_start lane
     --neighbour-start "$neighbour_start" --neighbour-edge "$edge" || fail "lanestim failed"
 stop=$(awk -v t="$neighbour_start" -v n="$words" -v u="$ui" 'BEGIN { printf "%.4e", t + (8 * n + 4) * u + 3e-9 }')
 {
-    bench
+    sources
+    lane_instance
     echo ".include $run/lane/stimulus.spice"
     echo ".tran 5p $stop 0 20p"
     echo ".control"

@@ -44,3 +44,7 @@ With the code nfets twice as wide as the signal nfet in both legs and the footer
 | CPU time of the run (s) | 126 | 68 | 236 | 123 | 137 | 96 |
 
 The CPU times are the user time of the whole signoff run on a shared machine, so they carry some tens of percent of scatter (the two earlier sizings, with the same device count, took 84 and 71 s at tt).
+
+## ESD diodes stalled the lane transient
+
+The first whole-lane transient stopped within a picosecond of its start with "timestep too small", while every block bench ran. Replacing io_esd by a 60 fF capacitor made the same deck run cleanly (26 timepoints, 50 iterations for 0.3 ns at tt), which located the fault in the pad diodes. The plain junction models (diode_pw2nd_05v5, diode_pd2nw_05v5) carry an internal series resistance of a few ohms per square micron scaled by area, which at 34 um2 leaves a stiff internal node on every pad. io_esd now uses the kit's ESD models (diode_pw2nd_05v5_esd, diode_pd2nw_05v5_esd), which put a 1.1 ohm series resistor outside an ideal-contact junction. The drawn area was reduced to 22 um2 because these models scale it by 1.54. pad_cap gives 58.8 fF at tt and 72.0 fF at ss for the pair, within the 80 fF budget.
