@@ -31,7 +31,7 @@ unit: tools $(addprefix $(BUILD)/test/,$(UNITS))
 	@status=0; for unit in $(UNITS); do echo "== $$unit"; $(BUILD)/test/$$unit || status=1; done; exit $$status
 
 test: unit
-	signoff run signoff/tayra.toml
+	signoff run -j 3 signoff/tayra.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

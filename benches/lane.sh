@@ -13,7 +13,8 @@ corner=${SIGNOFF_CORNER:?}
 bin=$root/build/bin
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-words=${LANE_WORDS:-34}
+words=34
+segments=${LANE_SEGMENTS:-2}
 skip=16
 ui=625e-12
 clock_start=2e-9
@@ -29,7 +30,7 @@ fail() {
     exit 1
 }
 
-for tool in lanestim lanemeas legtable vrefsteps; do
+for tool in lanestim lanestitch lanemeas legtable vrefsteps; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is not built (make tools)"
 done
 [ -f "$cells" ] || fail "kit cells not found"
@@ -245,6 +246,7 @@ deck_start timing
     echo "vnb2 nb2_src 0 {vdd}"
     echo ".tran 5p 24n 0 20p"
     echo ".control"
+    echo "save v(pad_a)"
     echo "run"
     echo "let swing = $vdd - $near_zero"
     echo "meas tran fall_mid when v(pad_a)={$vdd - 0.5*($vdd - $near_zero)} fall=1 from=$switch"
@@ -260,27 +262,58 @@ fall_80=$(figure "$run/timing/log.txt" fall_80)
 edge=$(awk -v a="$fall_20" -v b="$fall_80" 'BEGIN { printf "%.4e", (b - a) / 0.6 }')
 neighbour_start=$(awk -v t="$fall_mid" -v e="$edge" -v u="$ui" 'BEGIN { printf "%.6e", t - 16 * u - e / 2 }')
 
-# the lane
-deck_start lane
-"$bin/lanestim" --words "$words" --vdd "$vdd" --out "$run/lane" \
-    --data-start "$(awk -v c="$clock_start" -v o="$data_offset" 'BEGIN { printf "%.6e", c + o }')" \
+# the lane, as overlapping segments run side by side: each segment sends two
+# words ahead of the words it supplies, and the records are joined on the long
+# time axis at a plateau of clk_e, so lanemeas sees one record of every word
+vectors="v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o) $slicer_inputs $(for s in $supplies; do printf 'i(v_%s) ' "$s"; done)"
+data_start=$(awk -v c="$clock_start" -v o="$data_offset" 'BEGIN { printf "%.6e", c + o }')
+"$bin/lanestim" --words "$words" --vdd "$vdd" --out "$run" --data-start "$data_start" \
     --neighbour-start "$neighbour_start" --neighbour-edge "$edge" || fail "lanestim failed"
-stop=$(awk -v t="$neighbour_start" -v n="$words" -v u="$ui" 'BEGIN { printf "%.4e", t + (8 * n + 4) * u + 3e-9 }')
-{
-    sources
-    lane_instance
-    echo ".include $run/lane/stimulus.spice"
-    echo ".tran 5p $stop 0 20p"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "run"
-    echo "wrdata lane.dat v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o) $slicer_inputs $(for s in $supplies; do printf 'i(v_%s) ' "$s"; done)"
-    echo ".endc"
-    echo ".end"
-} >>"$run/lane/deck.sp"
-simulate lane
-[ -s "$run/lane/lane.dat" ] || fail "the lane wrote no waveforms"
+compared=$((words - 2))
+joints=()
+for ((segment = 0; segment < segments; segment++)); do
+    first=$((2 + compared * segment / segments))
+    last=$((2 + compared * (segment + 1) / segments))
+    count=$((last - first + 2))
+    name=lane_$segment
+    deck_start "$name"
+    "$bin/lanestim" --words "$count" --first-word $((first - 2)) --vdd "$vdd" --out "$run/$name" \
+        --data-start "$data_start" --neighbour-start "$neighbour_start" --neighbour-edge "$edge" ||
+        fail "lanestim failed"
+    stop=$(awk -v t="$neighbour_start" -v n="$count" -v u="$ui" 'BEGIN { printf "%.4e", t + (8 * n + 4) * u + 3e-9 }')
+    {
+        sources
+        lane_instance
+        echo ".include $run/$name/stimulus.spice"
+        echo ".tran 5p $stop 0 20p"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "save $vectors"
+        echo "run"
+        echo "wrdata lane.dat $vectors"
+        echo ".endc"
+        echo ".end"
+    } >>"$run/$name/deck.sp"
+    shift_s=$(awk -v w="$((first - 2))" 'BEGIN { printf "%.6e", w * 5e-9 }')
+    joint=0
+    [ "$segment" -gt 0 ] && joint=$(awk -v t="$neighbour_start" -v w="$first" -v u="$ui" 'BEGIN { printf "%.6e", t + 8 * w * u + 1e-9 }')
+    joints+=("$run/$name/lane.dat,$shift_s,$joint")
+done
+
+pids=()
+for ((segment = 0; segment < segments; segment++)); do
+    simulate "lane_$segment" &
+    pids+=($!)
+done
+for pid in "${pids[@]}"; do
+    wait "$pid" || fail "a lane segment failed"
+done
+for ((segment = 0; segment < segments; segment++)); do
+    [ -s "$run/lane_$segment/lane.dat" ] || fail "lane segment $segment wrote no waveforms"
+done
+"$bin/lanestitch" --quiet 'v(clk_e)' --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+    --out "$run/lane.dat" "${joints[@]}" 2>"$run/stitch.log" || fail "lanestitch failed (see $run/stitch.log)"
 
 energy=()
 for supply in vdd_predrv_a vddq_a vddq_b vdd_predrv_b vdd_rx_b vddq_vref_b; do
@@ -293,18 +326,20 @@ for supply in vdd_ser_a vdd_load_b; do
     energy+=(--energy "$supply:i(v_$supply):0")
 done
 
-"$bin/lanemeas" --waves "$run/lane/lane.dat" --bits "$run/lane/sent.txt" --ui "$ui" --vdd "$vdd" \
+"$bin/lanemeas" --waves "$run/lane.dat" --bits "$run/sent.txt" --ui "$ui" --vdd "$vdd" \
     --skip "$skip" --lag-max 63 --min-bits 254 \
     --pad 'v(pad_b)' --vref 'v(vref_b)' --q-even 'v(q_e)' --q-odd 'v(q_o)' \
     --clk-even 'v(clk_e)' --clk-odd 'v(clk_o)' --slicer-p "$slicer_p" --slicer-n "$slicer_n" \
-    "${energy[@]}" >"$run/lane/figures.txt" || fail "lanemeas failed"
+    "${energy[@]}" >"$run/figures.txt" 2>"$run/lanemeas.log" || fail "lanemeas failed (see $run/lanemeas.log)"
 
-read -r user system <"$run/lane/cpu.txt"
-cat "$run/lane/figures.txt"
+cpu=$(cat "$run"/lane_*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+cat "$run/figures.txt"
 echo "pu_code = $pu_code"
 echo "pd_code = $pd_code"
 echo "vref_code = $vref_code"
 echo "far_zero_v = $far_zero"
 echo "far_mid_pct = $(awk -v m="$mid" -v v="$vdd" 'BEGIN { printf "%.2f", 100 * m / v }')"
 echo "tx_edge_ps = $(awk -v e="$edge" 'BEGIN { printf "%.1f", e * 1e12 }')"
-echo "cpu_s_per_bit = $(awk -v u="$user" -v s="$system" -v n="$words" 'BEGIN { printf "%.3f", (u + s) / (8 * n) }')"
+echo "lane_segments = $segments"
+echo "lane_cpu_s = $cpu"
+echo "cpu_s_per_bit = $(awk -v c="$cpu" -v n="$compared" 'BEGIN { printf "%.2f", c / (8 * n) }')"

@@ -9,8 +9,8 @@
 namespace {
 
 const char *usage =
-    "usage: lanestim --words N --vdd V --data-start T --neighbour-start T --neighbour-edge T --out DIR\n"
-    "  writes DIR/sent.txt (the PRBS7 bits, d0 of each word first) and DIR/stimulus.spice:\n"
+    "usage: lanestim --words N --vdd V --data-start T --neighbour-start T --neighbour-edge T --out DIR [--first-word W]\n"
+    "  writes DIR/sent.txt (N words of the PRBS7 stream from word W, d0 of each word first) and DIR/stimulus.spice:\n"
     "  vd0..vd7 (the complement of each data bit, one word per 5 ns, for a bench inverter)\n"
     "  and vnb1, vnb2 (the inverted bits at 1.6 Gb/s for the neighbours' 34 ohm sources)\n";
 
@@ -53,11 +53,13 @@ int main(int argc, char **argv)
         double data_start = number(options, "data-start");
         double neighbour_start = number(options, "neighbour-start");
         double neighbour_edge = number(options, "neighbour-edge");
-        if (words < 3 || !options.count("out"))
-            throw std::invalid_argument("needs at least three words and --out");
+        int first_word = options.count("first-word") ? static_cast<int>(number(options, "first-word")) : 0;
+        if (words < 3 || first_word < 0 || !options.count("out"))
+            throw std::invalid_argument("needs at least three words, a first word from 0 and --out");
         std::string out = options["out"];
 
-        auto bits = tayra::prbs7(static_cast<std::size_t>(words) * 8);
+        auto stream = tayra::prbs7(static_cast<std::size_t>(first_word + words) * 8);
+        std::vector<int> bits(stream.begin() + first_word * 8, stream.end());
 
         std::ofstream sent(out + "/sent.txt");
         for (int bit : bits)
