@@ -264,7 +264,9 @@ neighbour_start=$(awk -v t="$fall_mid" -v e="$edge" -v u="$ui" 'BEGIN { printf "
 
 # the lane, as overlapping segments run side by side: each segment sends two
 # words ahead of the words it supplies, and the records are joined on the long
-# time axis at a plateau of clk_e, so lanemeas sees one record of every word
+# time axis at a plateau of clk_e, so lanemeas sees one record of every word.
+# The joint lies two bits before the segment's first own bit leaves die A,
+# because the previous segment repeats its last word after its own words end.
 vectors="v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o) $slicer_inputs $(for s in $supplies; do printf 'i(v_%s) ' "$s"; done)"
 data_start=$(awk -v c="$clock_start" -v o="$data_offset" 'BEGIN { printf "%.6e", c + o }')
 "$bin/lanestim" --words "$words" --vdd "$vdd" --out "$run" --data-start "$data_start" \
@@ -297,7 +299,7 @@ for ((segment = 0; segment < segments; segment++)); do
     } >>"$run/$name/deck.sp"
     shift_s=$(awk -v w="$((first - 2))" 'BEGIN { printf "%.6e", w * 5e-9 }')
     joint=0
-    [ "$segment" -gt 0 ] && joint=$(awk -v t="$neighbour_start" -v w="$first" -v u="$ui" 'BEGIN { printf "%.6e", t + 8 * w * u + 1e-9 }')
+    [ "$segment" -gt 0 ] && joint=$(awk -v t="$neighbour_start" -v w="$first" -v u="$ui" 'BEGIN { printf "%.6e", t + (8 * w - 2) * u }')
     joints+=("$run/$name/lane.dat,$shift_s,$joint")
 done
 

@@ -19,7 +19,7 @@ Every clock and data input comes from a 50 ohm source with 50 ps edges through a
 1. The leg_table deck measures one pull-up and one pull-down leg at 0.5 VDDQ over all 64 codes, and `legtable` picks the ZQ codes by the end-code rule (the pull-up keeps the stronger code, the pull-down the weaker).
 2. A DC operating point of the driver, channel and termination gives the far-pad levels for a zero and a one. The vref deck gives the tap table, and the Vref code nearest the mid level is used for DQ and DQS alike.
 3. A short run of die A's transmitter into the channel and termination gives the pad time of a known bit and the 20 to 80 % fall time, from which the neighbours' timing and edges are set.
-4. The lane sends 34 words. To fit the run time, the words are split into two segments that run side by side, each in its own folder as one single-threaded ngspice run. Each segment sends the two words ahead of the words it supplies, so every bit is received with at least 16 bits of history. `lanestitch` moves each record onto the long time axis (whole 5 ns words, so every clock keeps its phase) and joins them at a plateau of clk_e, one nanosecond after the first bit of the segment's own words leaves the pad.
+4. The lane sends 34 words. To fit the run time, the words are split into two segments that run side by side, each in its own folder as one single-threaded ngspice run. Each segment sends the two words ahead of the words it supplies, so every bit is received with at least 16 bits of history. `lanestitch` moves each record onto the long time axis (whole 5 ns words, so every clock keeps its phase) and joins them at a plateau of clk_e, two bits before the first bit of the segment's own words leaves die A, because the previous segment repeats its last word once its own words end.
 5. `lanemeas` reads the joined record and prints the figures of doc/measurements.md. The first two words are not compared, which leaves 256 bits.
 
 Until the logic and the model exist, steps 1 and 2 stand in for ZQ calibration and Vref training.

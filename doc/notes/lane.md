@@ -17,3 +17,7 @@ The clk800_q source was written as `pulse(... 2e-9+312.5p ...)`, which ngspice d
 ## Memory of a lane run
 
 Each lane segment holds about 3.4 GB in ngspice, because the kit's MOSFET models are evaluated with instance parameters and every instance carries its own model copy. Six runs at once (three corners, two segments each) need about 20 GB, which is what a 24 GB machine can hold, so the lane runs as two segments a corner and `make test` runs signoff with three jobs at a time.
+
+## One corrupted bit at the segment joint
+
+The first joined record had a far-pad eye 0.11 UI wide with its centre at the right edge of the bit, while every bit was received correctly. The pad trace, read at the bit centres, matched the sent stream except for one bit just after the joint. The joint sat one nanosecond after the next segment's first own bit left die A, so the earlier segment supplied a stretch in which it was already repeating its last word. The joint now lies two bits before that bit, where both segments carry the same stream, and the same record gives an eye 0.89 UI wide and 527 mV high over its 32 bits.
