@@ -44,11 +44,18 @@ channel: $(BUILD)/bin/changen
 # AC file of the channel bench, from signoff sim signoff/tayra.toml channel --corner tt
 CHANNEL_RUN ?= $(BUILD)/signoff/tayra.sim.channel/spec/channel/tt
 
-plots: leg_plot
+plots: leg_plot eye_plot
 	python3 doc/plots/channel_plot.py $(CHANNEL_RUN) doc/plots/channel.png
 
+# far-pad eye of the last lane run at tt (make lane, or a sign-off run's lane folder)
+LANE_RUN ?= $(BUILD)/signoff/tayra.sim.lane/spec/lane/tt
+
+.PHONY: eye_plot
+eye_plot:
+	python3 doc/plots/eye_plot.py $(LANE_RUN) tt doc/plots/eye_tt.png
+
 # leg tables at tt, ss and ff; every signoff sim empties its run folder, so each table is copied out first
-LEG_CONFIG ?= signoff/tayra.toml
+LEG_CONFIG ?= benches/blocks.toml
 LEG_RUNS = $(BUILD)/signoff/$(basename $(notdir $(LEG_CONFIG))).sim.leg_table/spec/leg_table
 
 .PHONY: leg_plot

@@ -49,7 +49,7 @@ First review
      - A fixed strobe threshold near 74.4 % gives 0.096 UI of duty error when the far-pad mid level moves to 0.73 or 0.78 VDDQ.
      - Degrades margin
      - The strobe's rx_vref has a code port. It holds 75.5 % during training and takes the trained DQ code after it.
-     - Built: the strobe has its own rx_vref on the DQ code, and the lane prints strobe_duty_error_ui at every corner.
+     - Built: the strobe has its own rx_vref on the DQ code, and the lane prints strobe_duty_error_ui at every corner. The lane shows more than 0.05 UI even at the nominal mid level, because the DQS waveform balances above the DQ code (doc/notes/rx.md). That fix is still open.
    * - R8
      - Mode bits from 100 MHz flip-flops spread 540 ps over corners, so a turnaround can add or cut a strobe edge.
      - Degrades margin at every turnaround

@@ -13,7 +13,26 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | PRBS_TT | lane, tt, schematic |
+| PRBS7 errors at ss and ff | 0 in at least 254 bits | PRBS_SSFF | lane, ss and ff, schematic |
+| Far-pad eye height at ss | at least 300 mV | EYE_H | lane, ss, schematic (front end not yet extracted) |
+| Far-pad eye width at ss | at least 0.5 UI | EYE_W | lane, ss, schematic (front end not yet extracted) |
+| Energy at tt | at most 40 pJ/bit | ENERGY | lane, tt, schematic |
+| Sampling margin to the nearer eye edge | at least 0.1 UI (plan) | MARGIN | lane, tt, ss and ff, schematic |
+| Strobe duty error | at most 0.05 UI (plan) | DUTY | lane, tt, ss and ff, schematic |
+| Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % | vref, tt, ss and ff, schematic |
+| Vref step, largest and smallest | at most 12 mV, at least 1 mV | 10.68 mV, 9.66 mV | vref, tt, ss and ff, schematic |
+| Trace loss at 800 MHz | 4.0 to 4.4 dB | 4.198 dB | channel, channel model |
+| Far-end crosstalk at 800 MHz | -20.0 to -19.0 dB | -19.53 dB | channel, channel model |
+| Pulse against inverse FFT | at most 3 % | 0.0075 % | channel, channel model |
+| Pull-up and pull-down impedance at 0.5 VDDQ | 30.6 to 37.4 ohm | 34.96 and 35.45 ohm at tt, 35.46 and 35.82 at ss, 34.90 and 35.15 at ff | leg_table at the DC-sweep codes, schematic; the row itself waits for the logic's codes on the model |
+| Resolve of +-40 mV at the pad | at most 250 ps | 142, 196 and 108 ps at tt, ss and ff | resolve, `signoff sim`, schematic; not yet in the sign-off run |
+| Training time, open-ZQ flag, Vref margin, model agreement | see the specification | not built | |
+| Lane simulation cost | | CPU_PER_BIT CPU seconds a compared bit at tt | lane, tt |
+
+The sign-off run is `make test` (`signoff run -j 3 signoff/tayra.toml`). Its figures are in build/signoff/tayra/report.json and spec/table.md.
 
 Every figure above comes from the run named beside it. "Schematic" means the hand-written transistor netlists of spice/ with estimated wire loads, simulated in ngspice 45 on the kit's models. Nothing is extracted from a layout yet, and the model, the logic, the flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending).
 

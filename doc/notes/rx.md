@@ -27,3 +27,7 @@ A 30-sample mismatch run of benches/rx_preamp_ac.sp at tt gave an input-referred
 ## Sampling late in the eye
 
 With the data and clock paths matched, benches/rx_aperture.sp showed that rx_slicer decides 58 ps (tt), 85 ps (ss) and 48 ps (ff) after its clock crosses mid-rail, because with rail-to-rail inputs its integration phase lasts until one side has discharged. The slicers therefore sampled 53 to 91 ps late in the data eye. Widening the tail and input devices shortened the aperture by only about 10 ps. An extra rx_clkbuf now delays the data in rx_frontend, which moved the sampling instant to within 26 ps of the eye centre in benches/rx_path.sp at tt, ss and ff, at a cost of 0.1 mA.
+
+## Strobe duty error in the lane
+
+In the lane, with the strobe's rx_vref on the DQ code (75.7 % of VDDQ at tt), clk_e was high for 695 ps and low for 555 ps, a duty error of 0.11 UI for clk_e and 0.17 UI for clk_o against the 0.05 UI budget (a six-word lane at tt). The rx_path testbench had shown 0.04 UI because its DQS pad was a symmetric bench waveform. The far-pad DQS of the lane is not symmetric: its rising edge is pulled up by die A's legs and the termination together and its falling edge by the pull-down against the termination, and it toggles between 1.07 and 1.71 V. Its high and low times are equal only at about 1.42 V (79 % of VDDQ), and they move by about 2 ps for every millivolt of threshold, so the DQ code, 57 mV lower, stretches the high time. Every bit was still received, because the sampling margin stayed above 0.3 UI, but the even and odd slicers sample about 0.13 UI apart within their eyes. The fix is still open: either the strobe's code is trained on the strobe's own balance point rather than taken from DQ, or rx_strobe gets a duty corrector. It stands in signoff/pending.
