@@ -15,13 +15,13 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | PRBS_TT | lane, tt, schematic |
-| PRBS7 errors at ss and ff | 0 in at least 254 bits | PRBS_SSFF | lane, ss and ff, schematic |
-| Far-pad eye height at ss | at least 300 mV | EYE_H | lane, ss, schematic (front end not yet extracted) |
-| Far-pad eye width at ss | at least 0.5 UI | EYE_W | lane, ss, schematic (front end not yet extracted) |
-| Energy at tt | at most 40 pJ/bit | ENERGY | lane, tt, schematic |
-| Sampling margin to the nearer eye edge | at least 0.1 UI (plan) | MARGIN | lane, tt, ss and ff, schematic |
-| Strobe duty error | at most 0.05 UI (plan) | DUTY | lane, tt, ss and ff, schematic |
+| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | 0 errors in 32 bits (a six-word run at tt); the 256-bit run is left to the sign-off run | lane, tt, schematic |
+| PRBS7 errors at ss and ff | 0 in at least 254 bits | 0 errors in 256 bits at ss; ff is left to the sign-off run | lane, ss (six joined segments), schematic |
+| Far-pad eye height at ss | at least 300 mV | 467 mV | lane, ss (six joined segments, 256 bits), schematic, front end not yet extracted |
+| Far-pad eye width at ss | at least 0.5 UI | 0.82 UI | lane, ss (six joined segments, 256 bits), schematic, front end not yet extracted |
+| Energy at tt | at most 40 pJ/bit | 20.0 pJ/bit (a six-word run at tt) | lane, tt, schematic |
+| Sampling margin to the nearer eye edge | at least 0.1 UI (plan) | 0.35 UI at tt (six words), 0.29 UI at ss | lane, schematic |
+| Strobe duty error | at most 0.05 UI (plan) | 0.17 UI at tt (six words), 0.19 UI at ss, over budget (see signoff/pending) | lane, schematic |
 | Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % | vref, tt, ss and ff, schematic |
 | Vref step, largest and smallest | at most 12 mV, at least 1 mV | 10.68 mV, 9.66 mV | vref, tt, ss and ff, schematic |
 | Trace loss at 800 MHz | 4.0 to 4.4 dB | 4.198 dB | channel, channel model |
@@ -30,7 +30,7 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 | Pull-up and pull-down impedance at 0.5 VDDQ | 30.6 to 37.4 ohm | 34.96 and 35.45 ohm at tt, 35.46 and 35.82 at ss, 34.90 and 35.15 at ff | leg_table at the DC-sweep codes, schematic; the row itself waits for the logic's codes on the model |
 | Resolve of +-40 mV at the pad | at most 250 ps | 142, 196 and 108 ps at tt, ss and ff | resolve, `signoff sim`, schematic; not yet in the sign-off run |
 | Training time, open-ZQ flag, Vref margin, model agreement | see the specification | not built | |
-| Lane simulation cost | | CPU_PER_BIT CPU seconds a compared bit at tt | lane, tt |
+| Lane simulation cost | | 35.3 CPU seconds a compared bit at ss (six segments, 9042 CPU seconds in all) | lane, ss |
 
 The sign-off run is `make test` (`signoff run -j 3 signoff/tayra.toml`). Its figures are in build/signoff/tayra/report.json and spec/table.md.
 
