@@ -9,16 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from channel_plot import read_wrdata
+
 UI = 625e-12
-
-
-def read_wrdata(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = np.loadtxt(handle, ndmin=2)
-    if rows.shape[1] != len(names):
-        raise SystemExit(f"{path}: {len(names)} names but {rows.shape[1]} columns")
-    return {name: rows[:, i] for i, name in enumerate(names)}
 
 
 def main():
