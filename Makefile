@@ -9,7 +9,9 @@ tool_sources = $(wildcard tools/$(1)/*.cpp)
 tool_library = $(filter-out tools/$(1)/main.cpp,$(call tool_sources,$(1)))
 
 .PHONY: all tools unit test lane channel plots clean
-all: tools
+all: tools model
+
+include model/model.mk tb/logic.mk
 
 tools: $(addprefix $(BUILD)/bin/,$(TOOLS))
 
@@ -30,7 +32,7 @@ $(foreach unit,$(UNITS),$(eval $(call unit_rule,$(unit))))
 unit: tools $(addprefix $(BUILD)/test/,$(UNITS))
 	@status=0; for unit in $(UNITS); do echo "== $$unit"; $(BUILD)/test/$$unit || status=1; done; exit $$status
 
-test: unit
+test: unit model-test model-program-test
 	signoff run -j 3 signoff/tayra.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
