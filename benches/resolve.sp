@@ -8,23 +8,35 @@ vground vss 0 0
 ibias vdd ibias 50u
 rbias vdd ibias 1meg
 
-* reference ladder, code set in the control section
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 0
-xvref code0 code1 code2 code3 code4 code5 vddq vss vref rx_vref
+* reference, a copy of the rx_vref ladder cut down to the paths of codes 0, 36 and 63
+* The decoder is static at each code, so bench levels drive the select lines. The 296 transistors of rx_vref would
+* set the cost of every time point, and the copy keeps 24 of them with the same tap and source resistance
+* (benches/vref_paths.sp compares the two).
+.include benches/vref_paths.spice
+vselect0 select0 0 {vdd}
+vselect0_b select0_b 0 0
+vselect36 select36 0 0
+vselect36_b select36_b 0 {vdd}
+vselect63 select63 0 0
+vselect63_b select63_b 0 {vdd}
+xreference select0 select0_b select36 select36_b select63 select63_b vddq vss vref vref_paths
 
-* pad at the reference +-40 mV, two clock periods each way
-* each level spans one rising edge of each clock, so every slicer decision differs from its last one.
-vpadbase padbase 0 0
-vpadstep pad padbase pulse(-40m 40m 2.413n 50p 50p 1.2n 2.5n)
+* pad at the reference +-40 mV through 34 ohm
+* The pad starts above the reference. Gmin stepping raises vref from zero, and an operating point in which vref
+* has to pass a pad held below it fails at ff and falls back to ngspice's transient op.
+* Each level spans one rising edge of each clock, so every decision after the first differs from the one before.
+vpadbase padbase 0 {vdd}
+vpadstep source_pad padbase pulse(40m -40m 1.163n 50p 50p 1.2n 2.5n)
+rpad source_pad pad 34
 
 xfrontend pad vref clk_e clk_o ibias vdd vss q_e q_o rx_frontend
 cq_e q_e vss 10f
 cq_o q_o vss 10f
+
+* both latches hold a one at the start, as after the idle line
+* Without it the operating point can land on the latch's metastable state, which leaves its inner nodes
+* unsettled and moves the first falling q by up to 3 ps from code to code.
+.ic v(q_e)={vdd} v(q_o)={vdd}
 
 * slicer clocks through 50 ohm, 50 ps edges, a bench inverter and the strobe buffer
 vclock_e source_e 0 pulse({vdd} 0 0.5n 50p 50p 575p 1.25n)
@@ -56,107 +68,67 @@ xload_o5 clk_o vdd vss rx_clkload
 xload_o6 clk_o vdd vss rx_clkload
 xload_o7 clk_o vdd vss rx_clkload
 
+* trtol=1 lets the truncation error set the step at the edges, and the 50 ps cap covers the quiet spans
+.option klu trtol=1
+
 .control
-save v(vdd) v(vref) v(pad) v(padbase) v(clk_e) v(clk_o) v(q_e) v(q_o)
-op
-let supply = v(vdd)
-set supplyv = "$&supply"
+save v(vdd) v(vref) v(pad) v(clk_e) v(clk_o) v(q_e) v(q_o)
+set supplyv = 0
 set worst = 0
 set wrong = 0
 
 foreach code 0 36 63
   if $code = 36
-    alter vcode2 dc = $supplyv
-    alter vcode5 dc = $supplyv
+    alter vselect0 dc = 0
+    alter vselect0_b dc = $supplyv
+    alter vselect36 dc = $supplyv
+    alter vselect36_b dc = 0
   end
   if $code = 63
-    alter vcode0 dc = $supplyv
-    alter vcode1 dc = $supplyv
-    alter vcode3 dc = $supplyv
-    alter vcode4 dc = $supplyv
+    alter vselect36 dc = 0
+    alter vselect36_b dc = $supplyv
+    alter vselect63 dc = $supplyv
+    alter vselect63_b dc = 0
+  end
+
+* reference with the pad high, then the pad about it
+  if $code > 0
+    alter vpadbase dc = $supplyv
   end
   op
+  let supply = v(vdd)
+  set supplyv = "$&supply"
   let reference = v(vref)
   alter vpadbase dc = $&reference
-  tran 2p 7.6n
-  linearize v(clk_e) v(clk_o) v(q_e) v(q_o) v(pad) v(padbase)
+  tran 1p 4.6n 0 50p
   let half = $supplyv / 2
-  let step = v(pad) - v(padbase)
 
-* every rising clock edge after 2.8 ns must toggle its q the right way, in 2 ps steps
-  foreach phase 0 1
-    if $phase = 0
-      let clock = v(clk_e)
-      let output = v(q_e)
-    else
-      let clock = v(clk_o)
-      let output = v(q_o)
-    end
-    let position = 1400
-    while clock[position] > half
-      let position = position + 1
-    end
-    while position < 3500
-      let waiting = 1
-      while waiting = 1
-        let position = position + 1
-        let waiting = 0
-        if clock[position] < half
-          let waiting = 1
-        end
-        if position > 3700
-          let waiting = 0
-        end
+* the second rising edge of each clock decides -40 mV and the third +40 mV
+  foreach slicer e o
+    foreach edge 2 3
+      meas tran clock_edge when v(clk_$slicer) = $&half rise=$edge
+      let window = clock_edge + 600p
+      meas tran q_before find v(q_$slicer) at=$&clock_edge
+      meas tran q_after find v(q_$slicer) at=$&window
+      let q_edge = 0
+      meas tran q_edge when v(q_$slicer) = $&half cross=1 from=$&clock_edge to=$&window
+      if $edge = 2
+        set level = -40
+        let right = (q_before gt half) and (q_after lt half) and (q_edge gt clock_edge)
+      else
+        set level = +40
+        let right = (q_before lt half) and (q_after gt half) and (q_edge gt clock_edge)
       end
-      if position < 3500
-        let expected = 0
-        if step[position - 200] > 0
-          let expected = 1
-        end
-        let before = output[position - 5]
-        let index = position
-        let found = 0
-        let searching = 1
-        while searching = 1
-          if (output[index] - half) * (before - half) < 0
-            let found = 1
-            let searching = 0
-          else
-            let index = index + 1
-            if index > position + 300
-              let searching = 0
-            end
-          end
-        end
-        let decided = 0
-        if output[index] > half
-          let decided = 1
-        end
-        let resolve = 2 * (index - position)
-        if found = 0
-          let resolve = 1000
-        end
-        if decided <> expected
-          let resolve = 1000
-        end
-        if resolve > $worst
-          set worst = "$&resolve"
-        end
-        if resolve = 1000
-          let count = $wrong + 1
-          set wrong = "$&count"
-        end
+      let resolve = 1000
+      if right
+        let resolve = (q_edge - clock_edge) * 1e12
+      else
+        let count = $wrong + 1
+        set wrong = "$&count"
       end
-      let waiting = 1
-      while waiting = 1
-        let position = position + 1
-        let waiting = 0
-        if clock[position] > half
-          let waiting = 1
-        end
-        if position > 3700
-          let waiting = 0
-        end
+      echo "code $code, slicer $slicer, pad $level mV: $&resolve ps"
+      if resolve > $worst
+        set worst = "$&resolve"
       end
     end
   end
@@ -166,6 +138,7 @@ let t_resolve_ps = $worst
 let wrong_decisions = $wrong
 echo "t_resolve_ps = $&t_resolve_ps"
 echo "wrong_decisions = $&wrong_decisions"
+rusage totiter traniter tranpoints
 .endc
 
 .end

@@ -51,9 +51,10 @@ All figures are from the schematics with estimated wire loads. benches/rx_path.s
 | strobe_duty_error_ui | 0.039 | 0.033 | 0.039 | benches/rx_path.sp |
 | rx_current_ma | 1.25 | 1.24 | 1.27 | benches/rx_path.sp |
 | strobe_current_ma | 1.59 | 1.53 | 1.66 | benches/rx_path.sp |
-| t_resolve_ps | 142 | 196 | 108 | benches/resolve.sp |
-| wrong_decisions | 0 | 0 | 0 | benches/resolve.sp |
-| t_resolve_ps, 4 of the 30 mismatch samples, before the aperture buffer | not run | 190 to 192 | not run | benches/resolve.sp |
+| t_resolve_ps | 144.9 | 203.7 | 108.2 | benches/resolve.sp |
+| wrong_decisions (of 12) | 0 | 0 | 0 | benches/resolve.sp |
+| t_resolve_ps, worst of 30 mismatch samples | not run | 240.2 | not run | benches/resolve.sp |
+| wrong_decisions over 30 mismatch samples | not run | 0 | not run | benches/resolve.sp |
 
 At 1.6 Gb/s and 1.8 V, rx_current_ma gives 1.4 pJ/bit at tt, and an eighth of rx_strobe gives 0.22 pJ/bit. The strobe current does not include the seven other slices on each phase, which draw their evaluation current from their own supplies.
 
@@ -66,8 +67,15 @@ The duty error comes mostly from the residual difference between rising and fall
 | benches/rx_preamp_ac.sp | preamp_gain and preamp_bw_ghz (the worst over Vref at 55, 75.5 and 90 % of VDDQ), preamp_cin_ff at 800 MHz, preamp_offset_mv |
 | benches/rx_path.sp | rx_errors over rx_bits, strobe_skew_ps, strobe_duty_error_ui, rx_current_ma, strobe_current_ma, path_delay_ps |
 | benches/resolve.sp | t_resolve_ps, wrong_decisions |
+| benches/vref_paths.sp | reference_error_uv, resistance_error_pct, impedance_error_pct of the ladder copy in benches/resolve.sp against rx_vref |
 | benches/rx_aperture.sp | slicer_aperture_ps, the data crossing against the clock at mid-rail at which the decision flips |
 
 benches/rx_path.sp drives the DQ pad with 48 PRBS7 bits (80 ps edges) and the DQS pad with an 800 MHz square wave 0.5 UI later, both from VDDQ down to 0.51 VDDQ. Both Vref inputs are ideal sources at 75.5 % of VDDQ, which keeps the run near one minute. The seven other slices on each phase are rx_slicer and rx_srlatch instances with their data inputs tied to the rails. The first two bits are not compared. strobe_skew_ps is the mean of the rising and falling data delays (pad crossing to the data_p and data_n crossing) less the delay from the DQS pad to clk_e or clk_o at mid-rail, whichever differs more. strobe_duty_error_ui compares the interval from clk_e to clk_o with one UI.
 
-benches/resolve.sp holds the pad at Vref +40 mV and -40 mV for two clock periods each, so every decision of both slicers differs from its previous one. Vref comes from rx_vref at codes 0, 36 and 63. The clocks come through 50 ohm with 50 ps edges, a small inverter in the testbench and rx_clkbuf, with the eight-slice load. A decision that does not toggle q within 600 ps, or toggles it the wrong way, counts as wrong and as 1000 ps.
+benches/resolve.sp drives the pad through 34 ohm at Vref +40 mV, steps it to -40 mV at 1.16 ns and back at 2.41 ns, so the second rising edge of each slicer clock decides -40 mV and the third +40 mV, and each of these decisions differs from the one before. Both SR latches start holding a one, as after the idle line, so the first timed decision of each slicer follows a settled one. The clocks come through 50 ohm with 50 ps edges, a small inverter in the testbench and rx_clkbuf, with the eight-slice load. t_resolve_ps is the worst of the 12 timed decisions (two slicers, two signs, codes 0, 36 and 63), from the clock at VDD/2 to q at VDD/2. A decision that does not move q the right way within 600 ps counts in wrong_decisions and as 1000 ps. Its measure q_edge then finds no crossing, so the testbench entry lists q_edge in may_fail.
+
+Vref comes from a copy of the rx_vref string with the switches of fine and coarse lines 0, 4 and 7 (benches/vref_paths.spice), whose select lines are driven by testbench levels because the decoder is static at each code. The copy keeps 24 of the 296 transistors of rx_vref. benches/vref_paths.sp compares it with rx_vref at the three codes. The tap voltage agrees within 11 uV and the source resistance within 0.003 % at every corner, and the impedance above 200 MHz within 7 %. Between 1 and 200 MHz the copy reads up to 17 % high, because the junctions of the omitted switches along the string are missing. That band hardly acts within a 4.6 ns transient, and with the whole switch matrix in the copy the ss figure moved by 0.2 ps.
+
+Note that clk_e crosses mid-rail soon after the data crossing at the slicer inputs (117 to 132 ps later at tt, 54 to 69 ps at ss and 196 to 207 ps at ff), while clk_o samples data that settled about 700 ps earlier. In the link the clocks come about 0.5 UI less the aperture after the data crossing, so at ss the clk_e decisions here sit about 160 ps later in the data eye than in the link. They include part of the data path's settling and set the worst figure at ss. The worst mismatch sample (240.2 ps, sample 10) is such a decision, with its data crossing 29 ps after the clk_e edge, while slicer_o took 196 ps on the same sample.
+
+A run of benches/resolve.sp costs 8 CPU seconds at ss, 10 at tt and 12 at ff in ngspice (1,500 to 1,900 time points over the three 4.6 ns transients), and about 11 CPU seconds a sample in the 30-sample run at ss, signoff's own work included.
