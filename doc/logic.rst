@@ -70,7 +70,7 @@ Ports
      - rx_duty's decision, 1 while clk_e is high longer than clk_o
    * - duty_clk
      - out
-     - comparator clock of rx_duty, 50 MHz from clk100, running from reset
+     - comparator clock of rx_duty, clk100 divided by eight while the receiving die searches dqs_vref_code, low otherwise
    * - train_done, train_fail, zq_pu_timeout, zq_pd_timeout, vref_empty
      - out
      - status, also in the STATUS register
@@ -78,7 +78,7 @@ Ports
 Training sequence
 -----------------
 
-Training starts when reset is released or when the restart bit is written, and every step has a fixed length. The whole sequence takes 3,556 clk100 cycles, and train_done rises 35.60 us after rst_n is released (logic testbench on the link model, every corner). Both dies run the same schedule, so a die that starts late is the only way for the two to fall out of step.
+Training starts when reset is released or when the restart bit is written, and every step has a fixed length. The whole sequence takes 3,652 clk100 cycles, and train_done rises 36.56 us after rst_n is released (logic testbench on the link model, every corner). Both dies run the same schedule, so a die that starts late is the only way for the two to fall out of step.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ Training starts when reset is released or when the restart bit is written, and e
    * - strobe threshold
      - drive, PRBS7
      - odt, binary search of dqs_vref_code
-     - 240
+     - 288
    * - Vref search
      - drive, PRBS7
      - odt, 22 codes
@@ -110,19 +110,19 @@ Training starts when reset is released or when the restart bit is written, and e
 
 The last four steps form one direction slot. In the first slot the die with role 0 sends, and in the second it receives. After the second gap both dies raise train_done and hold odt, unless the send bit of CONTROL is set, in which case the die drives and sends tx_word. The strobe must not run from both dies at once, so at most one die may have the send bit set.
 
-The architecture's 34.4 us leaves out the 200 ns long settle of each Vref search, the marker and the gap. The sequence does not depend on the corner, so the 35.60 us holds at every corner.
+The architecture's 34.4 us leaves out the 200 ns long settle of each Vref search, the marker and the gap, and counts 400 ns a strobe step where the logic takes 480 ns. The sequence does not depend on the corner, so the 36.56 us holds at every corner.
 
 ZQ calibration
 --------------
 
-Each phase is a tracking loop of exactly 64 comparisons of 100 ns. The code starts at the mid code (32). zq_clk falls as the codes and zq_sel_pd change at the pins, rises 50 ns later and stays high for 50 ns, and the synchronised decision is taken at the end of the comparison. A 1 steps the code up and a 0 steps it down, saturating at 0 and 63. On the second change of the decision's sign the loop stops on one of the two codes it dithers between and holds it for the rest of the phase. The pull-up phase keeps the stronger code (the higher) and the pull-down phase keeps the weaker (the lower), so their quantisation errors do not add. A phase that ends without two sign changes sets zq_pu_timeout or zq_pd_timeout and loads the mid code, and training goes on. The pull-down phase (zq_sel_pd high) runs against the replica pull-up at the code that the pull-up phase ended on.
+Each phase is a tracking loop of exactly 64 comparisons of 100 ns. The code starts at the mid code (32). zq_clk is high for 20 ns and low for 80 ns, because zq_cal's precharge kick takes about 50 ns at ss to settle. The synchronised decision is taken at the end of the comparison, and the next codes reach the pins 20 ns after zq_clk falls, 60 ns before it rises again. A 1 steps the code up and a 0 steps it down, saturating at 0 and 63. On the second change of the decision's sign the loop stops on one of the two codes it dithers between and holds it for the rest of the phase. The pull-up phase keeps the stronger code (the higher) and the pull-down phase keeps the weaker (the lower), so their quantisation errors do not add. A phase that ends without two sign changes sets zq_pu_timeout or zq_pd_timeout and loads the mid code, and training goes on. The pull-down phase (zq_sel_pd high) runs against the replica pull-up at the code that the pull-up phase ended on.
 
-The codes reach the pins one clk100 cycle after the loop sets them, through the override multiplexer and the output registers. zq_clk and zq_sel_pd are delayed by one cycle to match.
+The codes reach the pins one clk100 cycle after the loop sets them, through the override multiplexer and the output registers, and zq_sel_pd is delayed by one cycle to match.
 
 Strobe threshold
 ----------------
 
-The receiving die searches dqs_vref_code bit by bit from the MSB, in six steps of 40 clk100 cycles (400 ns for the ladder and both filter sections of rx_duty). Each step sets its bit, and at the end of the step clears it again if the synchronised duty_hi is low. Because of the output register, the synchroniser and the 50 MHz comparator clock, the decision read at the end of a step was taken at least 340 ns after the code reached the pin. The first trial code is the mid code (32, 79 % of VDDQ), which both dies hold until their own search sets it. The search ends on the highest code at which duty_hi is still high. A dead strobe leaves the pad at VDDQ, so duty_hi stays high, the search ends at code 63 and the Vref search that follows ends in vref_empty.
+The receiving die searches dqs_vref_code bit by bit from the MSB, in six steps of 48 clk100 cycles. Each step sets its bit, and at the end of the step clears it again if the synchronised duty_hi is low. duty_clk is clk100 divided by eight (40 ns high) and rises six times a step, and the decision read at the end of the step is the one taken at its sixth rise, exactly 400 ns after the code reached the pin, which covers the largest step of rx_vref_dqs at ss (263 ns) and both filter sections of rx_duty. The first trial code is the mid code (32, 79 % of VDDQ), which both dies hold until their own search sets it. The search ends on the highest code at which duty_hi is still high. A dead strobe leaves the pad at VDDQ, so duty_hi stays high, the search ends at code 63 and the Vref search that follows ends in vref_empty.
 
 Vref search
 -----------
@@ -234,7 +234,7 @@ Testbench. tb/logic_tb.cpp is a Verilator testbench around two instances of the 
      - zq_pu_timeout set within 40 us, pull-up at the mid code, pull-down calibrated against it, training done on both dies
    * - zq end code 12/50, 50/12
      - ideal
-     - With the comparator reading 1 below a threshold code, the pull-up ends on the threshold and the pull-down one below it, for thresholds below and above the mid code on both dies. zq_clk rises exactly 128 times, every 100 ns, is high for 50 ns, and the codes and zq_sel_pd hold for 50 ns before each rise and while it is high.
+     - With the comparator reading 1 below a threshold code, the pull-up ends on the threshold and the pull-down one below it, for thresholds below and above the mid code on both dies. zq_clk rises exactly 128 times, every 100 ns, is high for 20 ns, and the codes and zq_sel_pd hold for 60 ns before each rise and while it is high.
    * - vref window top, bottom
      - model
      - window reaches code 63 (or 0), code inside it, no flag, training under 40 us
@@ -291,6 +291,6 @@ These come from ``bash tb/logic.sh`` (RTL, on the testbench's own corner tables,
    * - reset_unknown_outputs
      - 0
    * - training time (all corners)
-     - 35.60 us
+     - 36.56 us
    * - RZQ open, reset to zq_pu_timeout
      - 6.43 us

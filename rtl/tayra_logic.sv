@@ -33,11 +33,6 @@ module tayra_logic (
   tayra_sync zq_cmp_sync_flops (.clk(clk100), .rst_n(rst100_n), .d(zq_cmp), .q(zq_cmp_sync));
   tayra_sync duty_sync_flops (.clk(clk100), .rst_n(rst100_n), .d(duty_hi), .q(duty_hi_sync));
 
-  // rx_duty comparator clock, 50 MHz
-  always_ff @(posedge clk100 or negedge rst100_n)
-    if (!rst100_n) duty_clk <= 1'b0;
-    else duty_clk <= ~duty_clk;
-
   // registers
   logic restart, send;
   logic [31:0] status, codes, window, train_time;
@@ -117,7 +112,7 @@ module tayra_logic (
 
   tayra_train train (
     .clk(clk100), .rst_n(rst100_n), .role, .restart,
-    .zq_done, .zq_start, .duty_hi(duty_hi_sync),
+    .zq_done, .zq_start, .duty_hi(duty_hi_sync), .duty_clk,
     .rx_snapshot, .rx_new, .rx_data,
     .send, .tx_word, .tx_data, .tx_mode,
     .vref_code(trained_vref_code), .dqs_vref_code(trained_dqs_vref_code),

@@ -3,6 +3,7 @@ module tayra_train (
   input  logic zq_done,
   output logic zq_start,
   input  logic duty_hi,
+  output logic duty_clk,
   input  logic [31:0] rx_snapshot,
   input  logic rx_new,
   output logic [15:0] rx_data,
@@ -26,7 +27,7 @@ module tayra_train (
   localparam logic [1:0] MODE_ODT = 2'b10;
 
   // ticks of clk100
-  localparam logic [5:0] STROBE_TICKS = 6'd40;
+  localparam logic [5:0] STROBE_TICKS = 6'd48;
   localparam logic [5:0] SETTLE_TICKS = 6'd20;
   localparam logic [5:0] LONG_SETTLE_TICKS = 6'd40;
   localparam logic [5:0] RX_LATENCY_TICKS = 6'd6;
@@ -164,6 +165,13 @@ module tayra_train (
   // strobe threshold, one bit a step from the top
   logic [5:0] strobe_bit;
   assign strobe_bit = 6'b100000 >> step[2:0];
+
+  // rx_duty clock, clk100 divided by eight while the receiving die searches. A step is six periods,
+  // and the rise that decides comes 400 ns after the code reaches the pins, which covers the ladder's
+  // largest step at ss and both filter sections. Its decision passes the synchroniser before the last tick.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) duty_clk <= 1'b0;
+    else duty_clk <= state == STROBE && receiving && tick[2:0] >= 3'd1 && tick[2:0] <= 3'd4;
 
   // marker search
   logic marker_seen;

@@ -16,8 +16,9 @@ module tayra_zq (
   logic [5:0] code, stepped_code, end_code, next_code;
   logic sign_change, settle_now;
 
-  // One comparison is ten ticks. The code and sel_pd reach the pins one tick late, through the
-  // output registers, so zq_clk is delayed to match: it falls as the code changes and rises 50 ns later.
+  // One comparison is ten ticks. zq_clk is high for two ticks and low for eight, because zq_cal's
+  // precharge kick needs about 50 ns at ss to settle. The decision passes the two-flop synchroniser
+  // before tick 9 reads it, and the next code reaches the pins 20 ns after zq_clk falls.
   assign code = sel_pd ? pd_code : pu_code;
   assign sign_change = count != 6'd0 && cmp != last_decision;
   assign settle_now = !settled && sign_change && sign_changes == 2'd1;
@@ -73,7 +74,7 @@ module tayra_zq (
       done <= 1'b0;
     end else if (!running) zq_clk <= 1'b0;
     else begin
-      zq_clk <= tick >= 4'd5;
+      zq_clk <= tick == 4'd6 || tick == 4'd7;
       tick <= tick == LAST_TICK ? 4'd0 : tick + 4'd1;
 
       if (tick == LAST_TICK) begin

@@ -616,8 +616,8 @@ void case_rzq_open(const std::string &folder)
 // ZQ end code from a stated comparator: the comparator reads 1 (weaker) below a threshold code and 0
 // at and above it. The pull-up must end on the threshold (the stronger of its dither) and the pull-down
 // one below it (the weaker), with thresholds below and above the mid code in both orders. zq_clk must
-// rise exactly 128 times, every 100 ns, stay high 50 ns, and see the codes and zq_sel_pd held for the
-// 50 ns before each rise and while it is high
+// rise exactly 128 times, every 100 ns, stay high 20 ns, and see the codes and zq_sel_pd held for the
+// 60 ns before each rise and while it is high
 void case_zq_end_code()
 {
     const int thresholds[2][2] = {{12, 50}, {50, 12}};
@@ -632,8 +632,8 @@ void case_zq_end_code()
         bool pass = t.pu[0] == pair[0] && t.pd[0] == pair[1] - 1 && t.pu[1] == pair[1] && t.pd[1] == pair[0] - 1 &&
                     !t.pu_timeout[0] && !t.pd_timeout[0] && !t.pu_timeout[1] && !t.pd_timeout[1];
         const auto &z = bench.zq_clock(0);
-        pass = pass && z.rises == 128 && z.min_period == 160 && z.max_period == 160 && z.min_high == 80 &&
-               z.max_high == 80 && z.min_setup >= 80 && z.changes_while_high == 0;
+        pass = pass && z.rises == 128 && z.min_period == 160 && z.max_period == 160 && z.min_high == 32 &&
+               z.max_high == 32 && z.min_setup >= 96 && z.changes_while_high == 0;
         verdict(format("zq end code %d/%d", pair[0], pair[1]), pass,
                 format("die A pu %d pd %d (want %d, %d), die B pu %d pd %d (want %d, %d); zq_clk %d rises, period "
                        "%lld to %lld UI, high %lld to %lld UI, codes held %lld UI before a rise, %d changes while high",
