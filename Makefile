@@ -8,7 +8,7 @@ UNITS := $(patsubst tests/unit/%_test.cpp,%,$(wildcard tests/unit/*_test.cpp))
 tool_sources = $(wildcard tools/$(1)/*.cpp)
 tool_library = $(filter-out tools/$(1)/main.cpp,$(call tool_sources,$(1)))
 
-.PHONY: all tools unit test lane channel plots clean
+.PHONY: all tools unit test lane channel plots crossed clean
 all: tools model
 
 include model/model.mk tb/logic.mk
@@ -68,6 +68,10 @@ leg_plot: tools
 		cp $(LEG_RUNS)/$$corner/leg_table.dat $(BUILD)/plots/leg_table/$$corner/ || exit 1; \
 	done
 	python3 doc/plots/leg_plot.py $(BUILD)/plots/leg_table doc/plots/leg_table.png
+
+# block testbenches at the crossed corners, outside CI; figures in build/crossed/figures.csv
+crossed: tools
+	bash benches/crossed.sh
 
 clean:
 	rm -rf $(BUILD)
