@@ -142,7 +142,7 @@ The unit tests run on tables of known shape: a corner built in the test with rec
 
 ## Results
 
-No corner folder from the characterisation benches exists yet, because the zq, duty, pulse, path, noise and slicer benches are not all written. The figures below come from the model with the Verilated logic on tests/cases/model/corner, whose tables are synthetic, and show function and speed only. They are not corner figures.
+The model bench writes a corner folder from the characterisation decks at each corner and runs the model on it. Its figures are given on the Model bench page, section Results. The figures below come from the model with the Verilated logic on tests/cases/model/corner, whose tables are synthetic, and show function and speed only. They are not corner figures.
 
 | Figure | tests/cases/model/corner |
 |---|---|

@@ -1,0 +1,97 @@
+# Model bench
+
+The model bench (benches/model.sh, bench `model`) turns one corner into the link model's figures. It characterises every block that the model reads, through the corner's header and netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), writes the corner folder described on the link model page, runs `tayra_model` on it, and then measures the transistor seven-leg driver at the codes that the logic of each die found on the model. The impedance, training and ZQ rows of the specification are judged on its figures. The lane bench can run it first in its own run folder and take the trained codes from it.
+
+## Runs at each corner
+
+Every deck runs in its own folder under RUN/model/, where RUN is the run folder. The deck there is the corner's header and netlist followed by the committed deck without its title line, and a start-up file sets signoff's settings (one thread, ngbehavior=hsa) and the project root as `sourcepath`, so the decks reach channel/ and spice/top/ by their project paths. The runs are split into two chains that run side by side, so at most two ngspice runs are active:
+
+| Chain | Folder | Deck or script | Post tool | Gives |
+|---|---|---|---|---|
+| 1 | legs | benches/leg_table.sp | legtable | leg_table.dat |
+| 1 | zq | benches/zq_cal.sp | zqtable | zq.dat, zq_offset_mv, zq_pu_code, zq_pd_code |
+| 1 | pulse | benches/pulse.sp at zq_pu_code and zq_pd_code | | pulse.dat, far_one_v, far_zero_v |
+| 1 | path | benches/path.sp | | data_delay_ps, clock_delay_ps, aperture_ps |
+| 2 | taps | benches/vref.sp | vrefsteps | vref.dat |
+| 2 | duty | benches/duty.sh, with its own decks | | duty.dat, trip_offset_ui, dqs_balance_code |
+| 2 | noise | benches/noise.sp | | preamp_noise_mv |
+| 2 | slicer | benches/slicer.sp | | slicer.dat |
+
+The pulse deck normally takes its driver codes from benches/pulse_codes.inc, which holds the leg table's codes. The model scales the victim pulse from the pulse deck's own levels at zq_pu_code and zq_pd_code, so the bench replaces that include with one holding zq_cal's codes and checks that the deck reports running at them. The duty script is run as its own command bench would run it, with SIGNOFF_DIR set to the duty folder.
+
+The tables are copied into RUN/model/corner/ and the eleven single figures are written to its figures.txt. `tayra_model` then runs in RUN/model/run/ (training, the run with RZQ open, the margin and the eye), and the impedance deck runs in RUN/model/impedance/.
+
+## Impedance deck
+
+benches/impedance.sp holds four tx_drv, each with all seven legs enabled and io_esd on its pad: die A's driver with its pull-ups on, die A's with its pull-downs on, and the same pair for die B. Each pad is held at 0.5 VDDQ and one operating point gives the four impedances as half the supply over the pad current. The codes come from impedance_codes.spice in the run folder (pu_code_a, pd_code_a, pu_code_b, pd_code_b), which the script writes from the model's figures. The deck reads the codes back from its bit sources and prints them, and the script compares them with the codes it wrote.
+
+pu_ohm is the pull-up impedance of the die farther from 240/7 ohm, and pd_ohm the same for the pull-down. The pull-up figure also stands for the termination, because the receiving die terminates with the same legs at the same code.
+
+## Failures
+
+The bench exits with status 1 and a message on standard error, printing no figure, when a deck is missing, ngspice exits with an error, its log holds an error line (a failed measure counts as one, except output_edge in the slicer deck, whose search expects it), a table is missing, empty, short or garbled, a figure is missing or not a number, zq_cal finds no sign change, a post tool fails, the pulse or impedance deck ran at other codes than it was given, or `tayra_model` fails to load the corner folder. The run folder's model/ folder and the code files are removed at the start, so no table from an earlier run can reach the model.
+
+When the logic does not finish training within the model's time limit, `tayra_model` still prints the codes and the ZQ figures without training_us and the margins, and exits with status 1. The bench then prints what the model printed and the impedance at those codes, with the model's message on standard error, so the training row fails on the missing figure.
+
+## Files left in the run folder
+
+| File | Contents |
+|---|---|
+| codes.txt | pu_code_a, pd_code_a, vref_code_a, dqs_vref_code_a and the same for b, as `name = value` |
+| codes.spice | the same codes as `.param` lines, for a deck to include |
+| model/corner/ | the corner folder that the model read |
+| model/run/ | model_figures.txt, model_trace.dat and model_margin.dat from `tayra_model` |
+| model/NAME/ | each run's deck.sp, log.txt and cpu.txt (user and system seconds) |
+
+In the direction from die A to die B, die A drives with pd_code_a and pu_code_a, and die B terminates with pu_code_b and receives at vref_code_b and dqs_vref_code_b. The other direction swaps the dies.
+
+## Figures
+
+The bench prints every figure of `tayra_model` (see the link model page), then these:
+
+| Figure | Meaning |
+|---|---|
+| pu_ohm, pd_ohm | seven-leg pull-up and pull-down at 0.5 VDDQ at the trained codes, the die farther from 240/7 ohm |
+| pu_ohm_a, pu_ohm_b, pd_ohm_a, pd_ohm_b | the same for each die |
+| zq_offset_mv, zq_pu_code, zq_pd_code, trip_offset_ui, dqs_balance_code, far_one_v, far_zero_v, data_delay_ps, clock_delay_ps, aperture_ps, preamp_noise_mv | the corner folder's figures |
+| pu_step_pct, pd_step_pct, pu_span, pd_span | largest code step and trim span of one leg, from legtable |
+| zq_pu_spare_low, zq_pu_spare_high, zq_pd_spare_low, zq_pd_spare_high | codes left below and above zq_cal's picks, from zqtable |
+| model_bench_cpu_s | user and system seconds of every run of the bench, the model included |
+
+## Running it
+
+    signoff sim signoff/tayra.toml model --corner tt
+
+From a script, with the SIGNOFF_* variables of a command bench set and the project root as the working folder:
+
+    bash benches/model.sh RUN_FOLDER
+
+RUN_FOLDER defaults to $SIGNOFF_DIR. benches/ngspice.sh holds the run helpers (run folder, deck under the corner's header and netlist, one ngspice run with its error check, figure and table readers), and can be sourced by other command benches. The bench needs legtable, vrefsteps and zqtable (`make tools`) and tayra_model (`make model`).
+
+## Results
+
+Every figure below is from the model bench (signoff sim with a configuration that holds the `model` bench and every leaf cell, schematic netlists). The impedances are from the transistor driver, the training, ZQ and margin figures from the model with the Verilated logic on that corner's tables. vref_margin_mv is the model's estimate at 1e-12.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pu_ohm (die A, die B) | 34.10 (34.10, 34.10) | 34.02 (34.02, 34.02) | 33.86 (33.86, 33.86) |
+| pd_ohm (die A, die B) | 34.10 (34.10, 34.10) | 34.17 (34.17, 34.17) | 34.05 (34.05, 34.05) |
+| training_us | 36.55 | 36.55 | 36.55 |
+| zq_open_flag, zq_open_flag_us | 1, 6.42 | 1, 6.42 | 1, 6.42 |
+| vref_margin_mv | 239.4 | 221.9 | 257.6 |
+| pu_code, pd_code (both dies) | 28, 26 | 44, 54 | 15, 12 |
+| vref_code (die A, die B) | 40, 40 | 40, 41 | 39, 39 |
+| dqs_vref_code (both dies), dqs_balance_code | 34, 34 | 39, 39 | 28, 29 |
+| model_eye_height_mv | 531.3 | 496.0 | 562.8 |
+| model_sample_offset_ui | -0.071 | -0.084 | -0.071 |
+| model_late_decisions of model_training_bits | 7476 of 301056 | 5939 of 301056 | 5171 of 301056 |
+| zq_offset_mv | -0.27 | +0.05 | +0.30 |
+| far_one_v, far_zero_v | 1.800, 0.919 | 1.710, 0.875 | 1.890, 0.968 |
+| data_delay_ps, clock_delay_ps, aperture_ps | 497.1, 428.8, 76.1 | 591.8, 490.5, 95.0 | 417.8, 376.0, 63.6 |
+| preamp_noise_mv | 0.423 | 0.501 | 0.421 |
+| model_bench_cpu_s | 814.9 | 782.4 | 914.5 |
+| wall time on the shared machine (minutes) | 7.9 | 7.6 | 8.8 |
+
+Both dies train to zq_cal's own picks. The model gives both dies the same tables, with no die-to-die mismatch, so the two dies' impedances are equal. The strobe search ends on dqs_balance_code at tt and ss and one code below it at ff, within the whole step that a sign-only search leaves. The impedances sit 0.1 to 0.45 ohm below 240/7 ohm, because the pull-up keeps its stronger code and the pull-down is trimmed against it. Training ends at the same time at every corner, because both ZQ phases have a fixed length and the Vref search visits the same number of codes. The late decisions come from the slicer table, which gives no decision at 20 mV of overdrive and below at tt and ss and at 10 mV and below at ff (Model bench notes, section Slicer table below 40 mV).
+
+Most of the CPU time goes to the duty script (about 375 s, most of it in its code sweep) and the pulse deck (about 200 to 260 s). The zq_cal, leg table and path decks take 30 to 65 s each, and the model itself less than half a second. The pulse deck held about 3.7 GB while it ran.

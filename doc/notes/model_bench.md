@@ -1,0 +1,13 @@
+# Model bench notes
+
+## Pulse responses at the leg table's codes
+
+The pulse deck takes its driver codes from benches/pulse_codes.inc, which holds the codes that the leg table gives for one bare leg (26 and 23 at tt). zq_cal picks 28 and 26 at tt, because its replica carries the pad-bus strap, and the logic trains to those codes on the model. The model solves the trace resistance from far_zero_v with the leg resistance at zq_pu_code and zq_pd_code, so pulses taken at the leg table's codes would have put about 1 ohm of driver error into the trace resistance and scaled every victim pulse by it. The bench now runs the pulse deck with its include replaced by one holding zq_cal's codes, and checks the codes that the deck reports.
+
+## Pulse deck at ss and ff
+
+In the first runs at ss (model bench, signoff sim) the pulse deck gave far_zero_v = far_one_v = 1.71 V, and `tayra_model` refused the corner folder. An operating point of the same deck at ss showed die A's pre-driver with pu_on_b and pd_on both low, so its mode flip-flops had settled in odt and the pad sat at VDDQ. The deck's own codes (40 and 49) gave the same levels as zq_cal's (44 and 54). The pulse deck then gained a check that stops it when its zero level is above 0.75 VDDQ, which it did at ff in the next run, and its bench sources were later given dc values that hold die A in drive with a zero. With that version the ss and ff runs gave far_zero_v of 0.875 V and 0.968 V. The model bench also checks that far_zero_v lies below far_one_v and names the pulse deck when it does not.
+
+## Slicer table below 40 mV
+
+The slicer deck writes 1000 ps for an overdrive at which the front end made no decision or a wrong one, and at tt and ss every overdrive of 20 mV and less gives 1000 ps (slicer_wrong_decisions = 8), at ff every overdrive of 10 mV and less (6). The model reads any clock-to-output above 1.5 UI as a late decision that keeps the slicer's previous value, so in the last tt run 7476 of 301056 training decisions (2.5 %) were late (model_late_decisions). Both dies still ended training with train_done and no vref_empty. The cause lies in the front end or in the slicer deck and is followed there. The model bench does not hide it, because a decision that the transistor front end does not make is a late decision on the model too.
