@@ -29,22 +29,22 @@ First review
      - Five trim bits in 3 % steps span at most 1.9 to 1 against a 2 to 1 spread of device drive, so the ss loop rails and times out.
      - Blocks the impedance rows
      - Six trim bits, steps of at most 2 % of the leg conductance, span of at least 2.2 to 1 with two spare codes at each end.
-     - Built: leg_table bench and the codes that the lane prints at every corner. The impedance rows on the logic's codes are to come with the model.
+     - Built: the zq_cal bench prints the codes its comparator picks, with the spare codes at each end, at every corner, and the model bench prints the codes that the logic finds on the model and the seven-leg driver's pu_ohm and pd_ohm at them (rows pu_impedance and pd_impedance).
    * - R4
      - The tracking loop stops a whole step from the target, and the pull-down is trimmed against the pull-up replica, so the errors add (37.45 ohm).
      - Blocks pd_impedance
      - The pull-up keeps the stronger of its dithering codes and the pull-down the weaker. The replica leg carries seven times the pad-bus resistance.
-     - The lane's DC sweep applies the end-code rule. zq_cal, the logic case and the impedance rows are to come.
+     - Built: zq_cal's replicas carry seven times the pad-bus strap, the logic keeps the stronger pull-up and the weaker pull-down code (logic cases "zq end code" in both orders), and the impedance rows are judged on the model bench's codes at every corner.
    * - R5
      - Two full 64-code Vref sweeps take 48.6 us, 61.4 us with both ZQ phases timed out.
      - Blocks training
      - Coarse then fine search, 22 codes and 8.4 us a direction. A 40 mV step settles to 1 mV within 200 ns.
-     - vref_settle bench at the corner (built). Training row and the logic case with the window at each end to come.
+     - Built: vref_settle bench, the training row on the model bench at every corner, and the logic cases with the window at each end of the range.
    * - R6
      - The self-synchronising checker predicts zeros from zeros, so a dead strobe or an idle line passes every code and moves the trained Vref 75 mV low.
      - Hides the failure the flag is for
      - A code passes only with the checker locked and the ones count of a PRBS7 period (see S1). ZQ phases have a fixed length.
-     - Logic cases for a dead strobe, a constant line and a late transmitter, to come.
+     - Built: logic cases for a dead strobe (vref_empty and train_fail), a constant line at 0 and at 1 (vref_empty), and a transmitter released 1, 4 and 12 us late.
    * - R7
      - A fixed strobe threshold near 74.4 % gives 0.096 UI of duty error when the far-pad mid level moves to 0.73 or 0.78 VDDQ.
      - Degrades margin
@@ -77,7 +77,7 @@ Second review
      - A 128-bit check of error-free PRBS7 holds 64 ones when it starts on a zero and 65 when it starts on a one, so a rule of exactly 64 ones rejects about half of the good codes and the trained centre can sit 3.5 codes low.
      - Degrades margin, silently
      - The ones are counted over exactly 127 bits of the error-free check, which always hold 64.
-     - Logic case starting the check at all 127 phases, to come with the logic.
+     - Built: logic case with the check started at all 127 PRBS7 phases.
    * - S2
      - One strobe serves eight slices, but a lane with one slice loads clk_e and clk_o with one slicer each. With 150 fF more, the clocks arrive about 100 ps later than the data and the sampling margin is gone, while every row still passes.
      - Blocks prbs in use
@@ -87,14 +87,59 @@ Second review
      - Received bytes leave the deserialiser on the strobe and are captured on the local clk200 with no crossing, so at some corners and divider phases the gearbox takes a mix of two bytes.
      - Corrupts data
      - The divided strobe enters the logic with des_data, which is written into a small FIFO in the strobe domain and read on clk200. The strobe postamble writes the last byte.
-     - Logic case over corner delays and the four divider phases, to come.
+     - Built: logic cases over the four divider phases at each corner's tables and over des_clk at each UI of the clk200 period.
    * - S4
      - Nothing sets the word boundary at the receiver, so a strobe that starts one cycle into the word delivers 16'h4000 for 16'h0001 with rx_valid high, while training and the PRBS rows pass.
      - Corrupts data
      - After Vref training each direction sends a marker word, and the receiver shifts its bit and byte boundary until the marker matches. The strobe starts and stops only on 16-bit word boundaries.
-     - Logic case with the strobe started at each bit offset, to come.
+     - Built: logic cases with the deserialiser framing 0 to 7 in both byte orders, and the launch delayed 0 to 7 UI on the model.
    * - S5
      - Both dies run the same logic with no port saying which sends first, and a search that stops at the first failing code lets die B start sending while die A still drives, for 1.5 us of contention and a Vref up to 1.5 codes low.
      - Degrades margin, driver contention
      - A role input selects which die sends first. Each direction has a fixed 22-code slot on both dies, whatever the search finds, and both dies sit in odt in a short gap between slots.
-     - Logic case of two dies with unequal windows, to come.
+     - Built: logic cases of two dies with unequal windows, on a bench link and on the model.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once at the crossings that the specification's ranges allow beyond the three corners: ss at 1.71 V and 0 °C, ff at 1.71 V and 105 °C, and each process corner against the other extreme of the resistors and capacitors (``make crossed``, doc/crossed.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ss, 1.71 V and 0 °C a change from off to drive with the mode pins 330 ps before clk800 is taken one cycle late, because the nor2 pull-up ahead of the drive flip-flop is near threshold. A turnaround loses two bits.
+     - Corrupts data at a turnaround
+     - Wider mode decode in tx_predrv (xi1, xd3, xd4, xo3, xo4).
+     - Built: tx_predrv testbench at ss, 1.71 V and 0 °C in make crossed.
+   * - C2
+     - The mode flip-flops of tx_predrv have no reset, so they can start in drive with odt_b low and both leg sets on until clk800 runs (1308 ps in the testbench at ss, 1.71 V and 0 °C).
+     - Start-up current and pad contention
+     - Open (a third input on the pull-down nand2, or a reset port).
+     - tx_predrv testbench at ss, 1.71 V and 0 °C. In signoff/pending.
+   * - C3
+     - tx_ser8 clock-to-out is 156.9 ps at ss, 1.71 V and 0 °C, because clk800b from the kit inverter arrives up to 50 ps late.
+     - Misses the 150 ps budget
+     - Width moved from the d1 half of the tx_latch_mux select stage to the d0 half.
+     - Built: tx_ser8 at every crossing and at tt, ss and ff.
+   * - C4
+     - rx_vref takes 247 ns to settle a 40 mV step at ss, 1.71 V and 0 °C, because its decoder pfets are near threshold at the low taps.
+     - Breaks the 200 ns allowed for each Vref code in training
+     - Low-threshold switch pfets.
+     - Built: vref_settle and vref at the crossings and at tt, ss and ff. rx_vref_dqs, which has the same decoder, is not yet run at the crossings (signoff/pending).
+   * - C5
+     - rx_preamp gain is 2.95 at ss with low resistors.
+     - Misses the gain budget of 3
+     - Loads 3.5 um long.
+     - Built: rx_preamp_ac at every crossing and at tt, ss and ff, and the resolve bench at ss over its 30 mismatch samples.
+   * - C6
+     - Strobe duty error is 0.054 UI at ss with low resistors, on the untrained strobe threshold of rx_path.
+     - Misses the 0.05 UI budget
+     - Met at 0.0492 UI with the C5 loads. The trained strobe threshold of rx_vref_dqs takes the strobe's own balance in the lane.
+     - Built: rx_path at the crossings and at tt, ss and ff.
