@@ -1,0 +1,95 @@
+rx_vref_dqs taps at every code and settling of the first search step
+
+vddq vddq 0 {vdd}
+vdd vdd 0 {vdd}
+
+.subckt code_driver in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+.ends code_driver
+
+* code sources through inverting drivers
+* the loop below sets the dc levels; the transient steps from the mid code 32 to 16 at 100 ns and back at 600 ns
+vc0 s0 0 0
+vc1 s1 0 0
+vc2 s2 0 0
+vc3 s3 0 0
+vc4 s4 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.05n 0 600n 0 600.05n {vdd})
+vc5 s5 0 dc 0 pwl(0 0 100n 0 100.05n {vdd} 600n {vdd} 600.05n 0)
+rs0 s0 d0 50
+rs1 s1 d1 50
+rs2 s2 d2 50
+rs3 s3 d3 50
+rs4 s4 d4 50
+rs5 s5 d5 50
+xd0 d0 code0 vdd 0 code_driver
+xd1 d1 code1 vdd 0 code_driver
+xd2 d2 code2 vdd 0 code_driver
+xd3 d3 code3 vdd 0 code_driver
+xd4 d4 code4 vdd 0 code_driver
+xd5 d5 code5 vdd 0 code_driver
+
+xdut code0 code1 code2 code3 code4 code5 vddq 0 vref rx_vref_dqs
+
+* one pre-amplifier input gate and its wire
+cload vref 0 25f
+
+.control
+set wr_singlescale
+set wr_vecnames
+let high = @vdd[dc]
+
+* taps
+setplot new
+set table = $curplot
+let code = vector(64)
+let vref = vector(64)
+let vddq = vector(64)
+let iddq = vector(64)
+let index = 0
+while index < 64
+  let drive = high * (1 - floor(index / 1) % 2)
+  alter vc0 dc = $&drive
+  let drive = high * (1 - floor(index / 2) % 2)
+  alter vc1 dc = $&drive
+  let drive = high * (1 - floor(index / 4) % 2)
+  alter vc2 dc = $&drive
+  let drive = high * (1 - floor(index / 8) % 2)
+  alter vc3 dc = $&drive
+  let drive = high * (1 - floor(index / 16) % 2)
+  alter vc4 dc = $&drive
+  let drive = high * (1 - floor(index / 32) % 2)
+  alter vc5 dc = $&drive
+  op
+  let {$table}.vref[{$table}.index] = v(vref)
+  let {$table}.vddq[{$table}.index] = v(vddq)
+  let {$table}.iddq[{$table}.index] = -i(vddq)
+  destroy $curplot
+  setplot $table
+  let index = index + 1
+end
+wrdata vref_dqs.dat vref vddq
+let iddq_max_ua = 1e6 * vecmax(iddq)
+echo "iddq_max_ua = $&iddq_max_ua"
+
+* settling, 16 codes down and back
+alter vc0 dc = $&high
+alter vc1 dc = $&high
+alter vc2 dc = $&high
+alter vc3 dc = $&high
+tran 0.1n 1100n 0 0.5n
+linearize v(vref)
+let vout = v(vref)
+let low_final = vout[5990]
+let high_final = vout[10990]
+let search_step_mv = 1e3 * (high_final - low_final)
+let fall_out = abs(vout[1000,5990] - low_final) gt 1m
+let rise_out = abs(vout[6000,10990] - high_final) gt 1m
+let settle_fall_ns = 1e9 * (vecmax(time[1000,5990] * fall_out) - 100n)
+let settle_rise_ns = 1e9 * (vecmax(time[6000,10990] * rise_out) - 600n)
+echo "search_step_mv = $&search_step_mv"
+echo "settle_fall_ns = $&settle_fall_ns"
+echo "settle_rise_ns = $&settle_rise_ns"
+.endc
+
+.end
