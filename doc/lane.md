@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench (benches/lane.sh, bench `lane` in signoff/tayra.toml) carries PRBS7 through the whole transistor lane at one corner. Die A drives and die B receives. Every block of the data path is a transistor netlist from spice/, joined by the levels in spice/top/. The bench reads the corner's header and netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and prints its figures as `name = value`.
+The lane bench (benches/lane.sh, bench `lane` in signoff/tayra.toml) carries PRBS7 through the whole transistor lane at one corner. Die A drives and die B receives. Every block of the data path is a transistor netlist from spice/, joined by the levels in spice/top/. The script reads the corner's header and netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), computes the codes and the stimulus, and runs committed ngspice decks. It prints its figures as `name = value`.
 
 ## What is simulated
 
@@ -12,23 +12,54 @@ The lane bench (benches/lane.sh, bench `lane` in signoff/tayra.toml) carries PRB
 
 clk_e and clk_o also drive seven more slicer clock loads (rx_clkload) and 150 fF of clock wire each (tayra_clock_load), because one strobe serves eight slices. Die A's receivers are idle while it drives and are represented by 30 fF on each pad. Die B's serialiser is idle in odt and is left out, with the pre-driver's ignored data input held low.
 
-Every clock and data input comes from a 50 ohm source with 50 ps edges through a kit inverter (sky130_fd_sc_hd__inv_4). clk800, clk400 and clk200 rise together, clk800_q lags by a quarter period, and each word changes 300 ps after its clk200 edge. Each block has its own supply source, so each block's energy is integrated separately. The bias currents (50 uA for rx_frontend and for rx_strobe) come from current sources with 1 Mohm in parallel. The neighbours are bench sources behind 34 ohm, swinging between 0 and VDDQ, terminated by 34 ohm to VDDQ, and send the inverted PRBS in step with the victim.
+Every clock and data input comes from a 50 ohm source through a kit inverter (sky130_fd_sc_hd__inv_4). The data sources are ramps of 50 ps. The clock sources are tanh(k sin) waves with the same 40 ps 10 to 90 % edges and mid-level crossings as 50 ps ramps, and they hold their first level until a quarter period before the first edge. clk800, clk400 and clk200 rise together, clk800_q lags by a quarter period, and each word changes 300 ps after its clk200 edge. Each block has its own supply source, so each block's energy is integrated separately. The bias currents (50 uA for rx_frontend and for rx_strobe) come from current sources with 1 Mohm in parallel. The neighbours are bench sources behind 34 ohm, swinging between 0 and VDDQ with the transmitter's measured edge, terminated by 34 ohm to VDDQ, and send the inverted PRBS in step with the victim.
+
+## Decks
+
+| Deck | Run folder | Purpose |
+|---|---|---|
+| benches/leg_table.sp | legs | one pull-up and one pull-down leg against code |
+| benches/lane_levels.sp | levels | far-pad and near-pad levels of a zero and a one |
+| benches/vref.sp | taps | rx_vref tap table |
+| benches/lane_timing.sp | timing | die A's pad edge into the channel and die B's termination |
+| benches/lane.sp | lane_0 | the lane itself |
+
+Each ngspice run has its own folder under $SIGNOFF_DIR with a start-up file that sets one thread and the project root as `sourcepath`, so the committed decks reach channel/ and spice/top/ by their project paths. The script writes these include files into each folder:
+
+| File | Contents |
+|---|---|
+| corner.spice | the corner's header and netlist from signoff |
+| stdcells.spice | the kit's sky130_fd_sc_hd netlists, for the bench inverters |
+| codes.spice | `pu_code`, `pd_code`, `vref_code` and `dqs_vref_code` as parameters |
+| levels.spice | `near_zero`, the driving pad's zero level (timing deck only) |
+| stimulus.spice | data sources vd0 to vd7 and neighbour sources vnb1, vnb2, from `lanestim` |
+| segment.spice | `stop_time` of the transient |
+
+The decks turn each code into six bit sources, so a code is changed in codes.spice alone. The strobe's ladder has its own `dqs_vref_code`, which equals `vref_code` until the strobe code is trained.
 
 ## Steps at each corner
 
 1. The leg_table deck measures one pull-up and one pull-down leg at 0.5 VDDQ over all 64 codes, and `legtable` picks the ZQ codes by the end-code rule (the pull-up keeps the stronger code, the pull-down the weaker).
-2. A DC operating point of the driver, channel and termination gives the far-pad levels for a zero and a one. The vref deck gives the tap table, and the Vref code nearest the mid level is used for DQ and DQS alike.
-3. A short run of die A's transmitter into the channel and termination gives the pad time of a known bit and the 20 to 80 % fall time, from which the neighbours' timing and edges are set.
-4. The lane sends 34 words. To fit the run time, the words are split into two segments that run side by side, each in its own folder as one single-threaded ngspice run. Each segment sends the two words ahead of the words it supplies, so every bit is received with at least 16 bits of history. `lanestitch` moves each record onto the long time axis (whole 5 ns words, so every clock keeps its phase) and joins them at a plateau of clk_e, two bits before the first bit of the segment's own words leaves die A, because the previous segment repeats its last word once its own words end.
-5. `lanemeas` reads the joined record and prints the figures of doc/measurements.md. The first two words are not compared, which leaves 256 bits.
+2. The levels deck gives the far-pad levels for a zero and a one. The vref deck gives the tap table, and the Vref code nearest the mid level is used for DQ and DQS alike.
+3. The timing deck gives the pad time of a known bit and the 20 to 80 % fall time, from which the neighbours' timing and edges are set.
+4. The lane deck sends 34 words in one ngspice run (`LANE_SEGMENTS`, default 1). With more segments, each segment sends the two words ahead of the words it supplies, so every bit is received with at least 16 bits of history, and the segments run side by side. `lanestitch` moves each record onto the long time axis (whole 5 ns words, so every clock keeps its phase) and joins them at a plateau of clk_e, two bits before the first bit of the segment's own words leaves die A, because the previous segment repeats its last word once its own words end.
+5. `lanemeas` reads the record and prints the figures of doc/measurements.md. The first two words are not compared, which leaves 256 bits.
 
 Until the logic and the model exist, steps 1 and 2 stand in for ZQ calibration and Vref training.
+
+## Simulation settings
+
+The lane, timing and levels decks use KLU. The lane and timing decks also use device bypass and reltol = 2e-3, with a 5 ps print step and a 20 ps largest step. Each of these settings was measured on the same 15 ns run at tt, and the record of those runs is in the lane bring-up notes (doc/notes/lane.md).
+
+A lane segment holds about 3.4 GB, whatever its length, because the kit's MOSFET models carry a copy of every size bin for each instance. One segment a corner keeps three corners side by side near 10 GB.
 
 ## Figures beyond the measurement page
 
 | Figure | Meaning |
 |---|---|
-| pu_code, pd_code, vref_code | codes from steps 1 and 2 |
+| pu_code, pd_code, vref_code, dqs_vref_code | codes from steps 1 and 2 |
 | far_zero_v, far_mid_pct | far-pad zero level and mid level from step 2 |
 | tx_edge_ps | full-swing equivalent of the transmitter's 20 to 80 % fall time |
-| lane_segments, lane_cpu_s, cpu_s_per_bit | segments run, their CPU seconds in all, and CPU seconds per compared bit |
+| lane_segments, lane_cpu_s | segments run, and their CPU seconds in all |
+| cpu_s_per_bit | CPU seconds of the lane segments per compared bit |
+| mem_gb_per_segment | largest resident size of a lane segment in GB, from /usr/bin/time |

@@ -1,6 +1,6 @@
 # Lane measurements
 
-The transistor lane is judged from one ngspice record. The lane script writes the far pad, the receiver's Vref, both slicer clocks, both slicer outputs, the slicer data inputs and the supply currents with `wrdata` (with `wr_singlescale` and `wr_vecnames` set) into its run folder, together with the bits it sent. `lanemeas` reads both files and prints the lane's figures, one `name = value` line each. Diagnostics go to standard error and never contain an equals sign. All figures are measured before any is printed, so a run that fails prints none.
+The transistor lane is judged from one ngspice record. The lane deck (benches/lane.sp) writes the far pad, the receiver's Vref, both slicer clocks, both slicer outputs, the slicer data inputs and the supply currents with `wrdata` (with `wr_singlescale` and `wr_vecnames` set) into its run folder, and `lanestim` writes the bits sent beside it. `lanemeas` reads both files and prints the lane's figures, one `name = value` line each. Diagnostics go to standard error and never contain an equals sign. All figures are measured before any is printed, so a run that fails prints none.
 
 ## Figures
 
