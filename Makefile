@@ -37,7 +37,7 @@ test: unit model-test model-program-test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-lane: tools
+lane: tools model
 	signoff sim signoff/tayra.toml lane --corner tt
 
 channel: $(BUILD)/bin/changen
