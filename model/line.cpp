@@ -5,10 +5,82 @@
 
 namespace tayra::model {
 
-Pulse::Pulse(std::vector<double> values, double step_ps) : values_(std::move(values)), step_ps_(step_ps)
+Pulse::Pulse(std::vector<double> values, double step_ps, double tail_v, double tail_ps)
+    : values_(std::move(values)), step_ps_(step_ps), tail_v_(tail_v), tail_ps_(tail_ps)
 {
     if (values_.size() < 2 || !(step_ps > 0))
         throw ModelError("pulse needs two samples and a positive step");
+    if (!std::isfinite(tail_v) || !std::isfinite(tail_ps) || tail_ps < 0)
+        throw ModelError("pulse tail is not finite");
+    if (tail_ps == 0)
+        tail_v_ = 0;
+}
+
+namespace {
+
+// time constant of the table's last two UI, or zero when they do not decay
+double decay_ps(const std::vector<double> &values, double step_ps)
+{
+    std::size_t span = static_cast<std::size_t>(std::lround(2 * ui_ps / step_ps));
+    if (values.size() <= span + 1)
+        throw ModelError("pulse shorter than the two UI its tail is fitted to");
+    double last = values.back();
+    double before = values[values.size() - 1 - span];
+    double ratio = last / before;
+    if (!std::isfinite(ratio) || !(ratio > 0 && ratio < 1))
+        return 0;
+    return -static_cast<double>(span) * step_ps / std::log(ratio);
+}
+
+}
+
+Pulse settling_pulse(const std::vector<double> &values, double step_ps, double dc_v)
+{
+    Pulse table(values, step_ps);
+    decay_ps(values, step_ps);
+
+    // The table's sum once per UI changes with the phase, because its rising and falling edges differ, so the tail
+    // is fitted at the phase of the main cursor's centre, where the slicers sample.
+    double centre = pulse_centre_ps(values, step_ps);
+    double first = centre - ui_ps * std::floor(centre / ui_ps);
+    double sum = 0, after = first;
+    for (; after <= table.length_ps(); after += ui_ps)
+        sum += table.at(after);
+    double missing = dc_v - sum;
+    double delta = after - table.length_ps();
+    if (!std::isfinite(missing))
+        throw ModelError("pulse does not sum to a number");
+    if (std::fabs(missing) < 1e-9)
+        return table;
+
+    // samples of tail_v · exp(-t / tau) at delta, delta + 1 UI, ... over tail_v
+    auto samples = [&](double tau) { return std::exp(-delta / tau) / (1 - std::exp(-ui_ps / tau)); };
+
+    // keep the last sample and stretch the decay to carry what is missing
+    double last = values.back();
+    double ratio = last != 0 ? missing / last : 0;
+    double longest = 4 * table.length_ps();
+    if (ratio > samples(ui_ps) && ratio < samples(longest)) {
+        double low = ui_ps, high = longest;
+        for (int i = 0; i < 100; ++i) {
+            double middle = std::sqrt(low * high);
+            (samples(middle) < ratio ? low : high) = middle;
+        }
+        return Pulse(values, step_ps, last, std::sqrt(low * high));
+    }
+
+    // a table that already overshoots its level, or whose last sample is too small to carry the rest, gets a short
+    // correction that starts with a step
+    double tau = std::max(decay_ps(values, step_ps), ui_ps);
+    return Pulse(values, step_ps, missing / samples(tau), tau);
+}
+
+Pulse decaying_pulse(const std::vector<double> &values, double step_ps)
+{
+    double tau = decay_ps(values, step_ps);
+    if (std::fabs(values.back()) < 1e-9)
+        return Pulse(values, step_ps);
+    return Pulse(values, step_ps, tau > 0 ? values.back() : 0.0, tau);
 }
 
 double Pulse::at(double t_ps) const
@@ -18,7 +90,7 @@ double Pulse::at(double t_ps) const
     double position = t_ps / step_ps_;
     std::size_t i = static_cast<std::size_t>(position);
     if (i + 1 >= values_.size())
-        return 0;
+        return tail_ps_ > 0 ? tail_v_ * std::exp(-(t_ps - length_ps()) / tail_ps_) : 0.0;
     double fraction = position - i;
     return values_[i] + (values_[i + 1] - values_[i]) * fraction;
 }
@@ -40,15 +112,16 @@ void Line::launch(double time_ps, double victim_depth, double aggressor_depth)
 
 double Line::level(double t_ps) const
 {
-    double reach = std::max(victim_->length_ps(), crosstalk_->length_ps());
     double v = one_v_;
+    if (settled_victim_v_ != 0)
+        v += settled_victim_v_ * std::exp(-(t_ps - settled_ps_) / victim_->tail_ps());
+    if (settled_crosstalk_v_ != 0)
+        v += settled_crosstalk_v_ * std::exp(-(t_ps - settled_ps_) / crosstalk_->tail_ps());
     auto after = slots_.end();
     if (!slots_.empty() && slots_.back().time_ps > t_ps)
         after = std::upper_bound(slots_.begin(), slots_.end(), t_ps, [](double t, const Slot &slot) { return t < slot.time_ps; });
     for (auto slot = std::make_reverse_iterator(after); slot != slots_.rend(); ++slot) {
         double age = t_ps - slot->time_ps;
-        if (age > reach)
-            break;
         if (slot->victim_depth != 0)
             v += slot->victim_depth * victim_->at(age);
         if (slot->aggressor_depth != 0)
@@ -60,8 +133,32 @@ double Line::level(double t_ps) const
 void Line::forget_before(double t_ps)
 {
     double reach = std::max(victim_->length_ps(), crosstalk_->length_ps());
-    while (!slots_.empty() && slots_.front().time_ps < t_ps - reach)
+    double cutoff = t_ps - reach;
+    if (slots_.empty() || slots_.front().time_ps >= cutoff)
+        return;
+
+    // Fold the tails of the forgotten slots into one decaying value each, taken at t_ps where every one of them is
+    // past the table, so the cost stays flat. Later reads must not go before t_ps.
+    double at = t_ps;
+    if (settled_victim_v_ != 0)
+        settled_victim_v_ *= std::exp(-(at - settled_ps_) / victim_->tail_ps());
+    if (settled_crosstalk_v_ != 0)
+        settled_crosstalk_v_ *= std::exp(-(at - settled_ps_) / crosstalk_->tail_ps());
+    settled_ps_ = at;
+    while (!slots_.empty() && slots_.front().time_ps < cutoff) {
+        const Slot &slot = slots_.front();
+        if (victim_->tail_ps() > 0)
+            settled_victim_v_ += slot.victim_depth * victim_->at(at - slot.time_ps);
+        if (crosstalk_->tail_ps() > 0)
+            settled_crosstalk_v_ += slot.aggressor_depth * crosstalk_->at(at - slot.time_ps);
         slots_.pop_front();
+    }
+
+    // values far below a microvolt are dropped to avoid denormals
+    if (std::fabs(settled_victim_v_) < 1e-12)
+        settled_victim_v_ = 0;
+    if (std::fabs(settled_crosstalk_v_) < 1e-12)
+        settled_crosstalk_v_ = 0;
 }
 
 double pulse_centre_ps(const std::vector<double> &pulse, double step_ps)

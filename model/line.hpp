@@ -7,16 +7,26 @@
 
 namespace tayra::model {
 
+// a table of samples, extended past its end by tail_v · exp(-(t - end) / tail_ps) when tail_ps is positive
 class Pulse {
 public:
-    Pulse(std::vector<double> values, double step_ps);
+    Pulse(std::vector<double> values, double step_ps, double tail_v = 0, double tail_ps = 0);
     double at(double t_ps) const;
     double length_ps() const { return (values_.size() - 1) * step_ps_; }
+    double tail_v() const { return tail_v_; }
+    double tail_ps() const { return tail_ps_; }
 
 private:
     std::vector<double> values_;
     double step_ps_;
+    double tail_v_, tail_ps_;
 };
+
+// pulse whose samples taken once per UI sum to dc_v, the table's last sample decaying to zero
+Pulse settling_pulse(const std::vector<double> &values, double step_ps, double dc_v);
+
+// pulse whose tail follows the decay of its last two UI
+Pulse decaying_pulse(const std::vector<double> &values, double step_ps);
 
 // one DQ's far pad as the sum of the pulses of its own zeros and its neighbours' zeros
 class Line {
@@ -36,6 +46,11 @@ private:
     const Pulse *crosstalk_;
     double one_v_;
     std::deque<Slot> slots_;
+
+    // tails of the slots already forgotten, as their values at settled_ps
+    double settled_ps_ = 0;
+    double settled_victim_v_ = 0;
+    double settled_crosstalk_v_ = 0;
 };
 
 // middle of the part of a pulse beyond half its largest deviation

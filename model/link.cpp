@@ -57,7 +57,8 @@ struct Link::State {
     std::uint64_t late = 0;
 
     State(const Corner &c, const Noise &n, const Hooks &h)
-        : corner(c), noise(n), hooks(h), victim(c.victim, c.pulse_step_ps), crosstalk(c.crosstalk, c.pulse_step_ps),
+        : corner(c), noise(n), hooks(h), victim(settling_pulse(c.victim, c.pulse_step_ps, c.far_zero_v - c.far_one_v)),
+          crosstalk(decaying_pulse(c.crosstalk, c.pulse_step_ps)),
           strobe_delay(strobe_delay_ps(c)), random(n.seed)
     {
         if (noise.preamp_mv < 0)

@@ -37,7 +37,8 @@ std::vector<bool> prbs7(std::size_t count)
 }
 
 PatternLine::PatternLine(const Corner &corner, const std::vector<bool> &bits, double depth)
-    : victim_(corner.victim, corner.pulse_step_ps), crosstalk_(corner.crosstalk, corner.pulse_step_ps),
+    : victim_(settling_pulse(corner.victim, corner.pulse_step_ps, corner.far_zero_v - corner.far_one_v)),
+      crosstalk_(decaying_pulse(corner.crosstalk, corner.pulse_step_ps)),
       line_(victim_, crosstalk_, corner.far_one_v), bits_(bits)
 {
     for (std::size_t n = 0; n < bits.size(); ++n)

@@ -24,7 +24,7 @@ BASE = {
 }
 
 CASES = dict(BASE)
-CASES["window_top"] = dict(BASE["tt"], zero=1.53)
+CASES["window_top"] = dict(BASE["tt"], zero=1.47)
 CASES["window_bottom"] = dict(BASE["tt"], one=1.20, zero=0.50)
 CASES["dqs_low"] = dict(BASE["tt"], balance=-3.0)
 CASES["dqs_high"] = dict(BASE["tt"], balance=66.0)
@@ -39,6 +39,12 @@ def write_table(path, names, rows):
 
 def step(t, edge):
     return 0.5 * (1.0 + math.erf(t / (edge * math.sqrt(2.0))))
+
+
+# zero step that lags its edge by 14 % of the swing for a 500 ps tail, so a long run of zeros still
+# settles on far_zero_v
+def settling(t, edge, swing):
+    return -swing * step(t, edge) * (1.0 - 0.14 * math.exp(-max(t, 0.0) / 500e-12))
 
 
 def bump(t, edge):
@@ -78,8 +84,7 @@ def write_corner(folder, p):
     for i in range(ROWS):
         t = i * STEP
         rise = t - p["flight"]
-        victim = -swing * (step(rise, p["edge"]) - step(rise - UI, p["edge"]))
-        victim -= 0.14 * swing * step(rise - UI, p["edge"]) * math.exp(-max(rise - UI, 0.0) / 500e-12)
+        victim = settling(rise, p["edge"], swing) - settling(rise - UI, p["edge"], swing)
         crosstalk = -0.08 * swing * (bump(rise, p["edge"]) - bump(rise - UI, p["edge"]))
         rows.append((t, victim, crosstalk, victim))
     write_table(f"{folder}/pulse.dat", ["time", "victim", "crosstalk", "strobe"], rows)

@@ -24,6 +24,10 @@ Loading fails, naming the file and line, on a missing file, column or figure, a 
 
 Each DQ's far pad is far_one_v plus one pulse per zero bit, taken from the victim column, plus one crosstalk pulse per neighbour sending a zero. Lane n sends the logic's bits when n is even and their inverse when n is odd, so both neighbours of every DQ send its inverse. The two edge lanes get an outer aggressor sending their inverse, which gives every lane the specification's worst case. Pulse time 0 is the launching clock edge, bit i of the byte loaded at a clk200 edge T is launched at T + i UI, and bit 0 leaves first.
 
+The pulse table ends after about 25 UI, while the channel's skin-effect tail is longer, so a long run of zeros built from the table alone would stop short of far_zero_v. The model assumes that the victim pulse, summed once per UI at the phase of its main cursor's centre, equals far_zero_v − far_one_v, and carries what the table leaves out in an exponential tail that starts at the table's last sample. Its time constant is chosen so that the sum comes out exactly. When the table already overshoots its level, or its last sample is too small to carry the rest within four table lengths, the tail is a step of the missing amount decaying with the table's own last two UI (at least 1 UI). The crosstalk pulse keeps its last sample and the decay of its last two UI, with no level imposed. Within the table's length every pulse is the table itself. The tails of bits older than the table are folded into one decaying value for each line, so the cost per decision does not grow with the run. The strobe delay is still taken from the table alone, because the tail adds the same offset to both levels of a toggling strobe.
+
+The sum once per UI of a measured pulse changes with its phase (by about 60 mV over the UI in the ff tables of the model bench), because the driver's falling and rising edges differ and a one-UI pulse is not exactly the difference of two steps. A run of zeros therefore settles on far_zero_v at the sampling phase only.
+
 The pulses were taken at zq_pu_code and zq_pd_code with seven legs on each side. At other codes the victim pulse is scaled by the ratio of the far-pad swings,
 
 swing = far_one_v · R_term / (R_drv + R_trace + R_term),
@@ -133,6 +137,7 @@ The unit tests run on tables of known shape: a corner built in the test with rec
 | Measurement | Known answer |
 |---|---|
 | table and figure readers | columns by name, and failure on each garbled, short, long, empty, repeated and missing input, and on each missing corner file |
+| pulse tail | a run of 2000 zeros on a cut 1/sqrt tail within 1 mV of its level with and without folding, the table alone at least 20 mV short, the table unchanged within its length, 500 zeros of tests/cases/model/corner within 1 mV of far_zero_v, and failure on a pulse under 2 UI, a sample that is not a number and a negative time constant |
 | eye height and crosstalk | 0.8 V for a 0.8 V rectangle, 0.4 V at half the drive, 0.7 V with two 50 mV aggressors, and through the link ones at 1.4 V under two 0.2 V aggressors on every lane, the edge lanes included |
 | margin contour | the eye edges with no noise, in both orders of unequal levels, and 6.937 sigma for one bit of each value at 1e-12 |
 | worst slicer margin | the slicer whose offset brings Vref nearest a contour, with two unequal offsets in both orders and on either side, and a weaker driver's zeros |
@@ -146,14 +151,14 @@ The model bench writes a corner folder from the characterisation decks at each c
 
 | Figure | tests/cases/model/corner |
 |---|---|
-| training_us | 35.59 |
+| training_us | 36.55 |
 | pu_code, pd_code (both dies) | 32, 28 (the table's own trip codes) |
 | vref_code (die A, die B) | 37, 38 |
 | dqs_vref_code (both dies) | 29 (the last code at which the table's duty error exceeds its trip offset) |
 | zq_open_flag, zq_open_flag_us | 1, 6.42 |
-| vref_margin_mv (estimate) | 232.9 |
-| model_eye_height_mv, model_sample_offset_ui | 517.8, -0.089 |
-| model_bits_per_cpu_s | about 1.4 million decisions a CPU second over eight DQ and both dies, 0.20 CPU seconds for the training run (0.9 CPU seconds for the whole program with --speed-us 50) |
+| vref_margin_mv (estimate) | 233.5 |
+| model_eye_height_mv, model_sample_offset_ui | 519.3, -0.088 |
+| model_bits_per_cpu_s | about 1.6 million decisions a CPU second over eight DQ and both dies, 0.19 CPU seconds for the training run and 0.95 CPU seconds for the whole program, most of it in the eye and margin, whose pattern lines sum the tail of every earlier bit |
 | model_line_bits_per_cpu_s | 1.3 to 1.8 million with PRBS senders in place of the logic, on a machine loaded by other runs |
 
 doc/plots/model_training.png and doc/plots/model_margin.png show this run (`make model-speed model-plots`).

@@ -1,8 +1,17 @@
 # logic
 
-## Last word of a burst held in the deserialiser
+## Last word of a burst held over
 
-After training, every stream in the testbench began with one extra word, 16'hA5C3, ahead of the first data word. The link model latches a byte on the rising edge of des_clk, half a des_clk period after the byte's last bit, so when the strobe stops the last byte of the burst stays in the deserialiser until the strobe runs again. The last marker word of the receiving slot is therefore completed by the first bits of the next burst and reaches rx_word, with rx_valid, after training. The logic cannot flush the deserialiser, and the rule that the strobe postamble writes the last byte is not yet carried by the model. The testbench accepts one held-over marker word at the head of a stream and requires every other word once and in order. This stays open until the deserialiser writes the last byte on the postamble.
+After training, every stream in the testbench begins with one extra word, 16'hA5C3, ahead of the first data word. The link model latches a byte on the rising edge of des_clk, half a des_clk period after the byte's last bit, so when the strobe stops the last byte of the burst stays in the deserialiser until the strobe runs again. The testbench accepts one held-over marker word at the head of a stream and requires every other word once and in order.
+
+Two forms of the strobe postamble were tried in the link model, each with the tolerance removed, on tb/logic.sh:
+
+| Postamble in the model | Result |
+|---|---|
+| one more clk_e edge, counted by the /4 divider | 8 of 22 cases fail, with no word in order, because every burst moves the byte boundary by two UI |
+| one more edge that raises a low des_clk, not counted | with the tolerance kept, normal tt still receives one held-over word, and the fifo case and the two-die case fail, 6 of 12 fifo runs receiving 51 words, because in half the divider phases the next burst's first edge lowers des_clk and writes a stale byte |
+
+The held-over word is therefore not only the deserialiser's last byte. With a word boundary at a shift other than a byte (9 to 15 in the strobe bit offset case), the last word of a burst needs bits of the next burst, and the postamble carries no bits. The held-over word stays open until the logic flushes the receive gearbox at the end of a burst or the sender pads each burst, and the divider is aligned to each burst so that the postamble's edge is the one that writes the last byte. The model carries no postamble until then.
 
 ## Empty window left stale edges in WINDOW
 
@@ -31,3 +40,7 @@ Each of these was planted in a copy of rtl/ and run through tb/logic.sh or tb/re
 | no reset value on ser_data | reset test, 1 unknown output |
 | no reset value on the pull-up code | reset test, 1 unknown output |
 | registers of the receive gearbox without reset | not caught by the reset test, because they reach no output until a byte arrives |
+
+## Stand-in pulses that did not settle on their own levels
+
+Once the link model extended each pulse with a tail that settles a long run of zeros on far_zero_v, the case with the Vref window at the top of the range found no window on one die. The stand-in victim pulse of tests/cases/logic/corners.py had a slow component that was added to the pulse rather than to its step, so the pulses of a long run summed to 1.156 times the swing and the model's tail pulled the zeros back up by 28.6 mV. The stand-in now builds each pulse as the difference of two settling steps, so its sum equals the swing, and the window_top corner's zero level moved from 1.53 V to 1.47 V, because the 14 % tail of a consistent step closes the narrow top window (four codes wide at 1.53 V) to nothing on one die. The case's pass condition is unchanged: the window must reach code 63 on both dies.
