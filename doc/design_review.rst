@@ -99,6 +99,61 @@ Second review
      - A role input selects which die sends first. Each direction has a fixed 22-code slot on both dies, whatever the search finds, and both dies sit in odt in a short gap between slots.
      - Built: logic cases of two dies with unequal windows, on a bench link and on the model.
 
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a designer reads it, which gave L1 to L3. The plan was then changed to train the strobe's threshold on the strobe itself, and that change was read once more, which gave L4 to L8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - With the strobe's ladder on the DQ code (75.7 % at tt), clk_e was high 695 ps and low 555 ps, 0.11 UI of duty error on clk_e and 0.17 UI on clk_o, because the far-pad strobe balances near 79 % of VDDQ.
+     - Degrades margin
+     - The strobe gets its own ladder and code, rx_duty reads the duty of clk_e against clk_o, and the logic searches dqs_vref_code on duty_hi before each Vref search.
+     - Built: rx_vref_dqs, rx_duty, the duty testbench (balance codes and trip offset at every corner, inside the model bench), the logic's strobe search with cases at each end of its range, and the lane's strobe_duty_error_ui and duty_hi on the trained code at every corner.
+   * - L2
+     - The lane cost 13.5 to 17.5 CPU seconds a compared bit in the sign-off run, with 25,000 equations and 3.4 GB a segment, so CI could not stay near its aim once the model and the mismatch runs were added.
+     - Blocks CI
+     - Profile first, then cut what dominates, never a block, load or device.
+     - Built: the profile in the lane notes (load 51 %, factorisation and solve 44 %, 40 % of the time points forced by bench-source breakpoints), and a committed lane deck with KLU, device bypass, reltol 2e-3 and smooth bench clocks, one segment a corner. The lane prints cpu_s_per_bit at every corner. At 5.2 to 6.1 CPU seconds a bit under load it is still above the budget of 5 (signoff/pending).
+   * - L3
+     - The resolve bench took about 3 CPU minutes a sample and stood outside the sign-off configuration, so resolve, resolve_mm and resolve_decisions_mm were not judged in CI.
+     - Blocks the resolve rows
+     - Vref from a copy of the ladder cut to the paths of codes 0, 36 and 63, 4.6 ns a code with the step set by truncation error, and operating points that converge by gmin stepping. 8 to 14 CPU seconds a sample.
+     - Built: resolve at every corner and the 30-sample run at ss in the sign-off configuration.
+   * - L4
+     - One 10 ns RC section on each strobe clock leaves ±0.031 UI of 800 MHz ripple, locked in phase with the comparator clock, against 0.01 UI for offset and ripple together.
+     - Degrades margin
+     - Two RC sections on each side, 480 ns a search step.
+     - Built: rx_duty with two sections. The duty testbench gives trip offsets of -0.0006 to +0.0028 UI at the corners and two mismatch samples, and the duty_offset bench holds the comparator's offset within 0.01 UI over 30 samples (row duty_offset_mm).
+   * - L5
+     - A sign-only search leaves up to a whole code step, 0.031 to 0.034 UI of duty error on rx_vref's 0.565 % step.
+     - Degrades margin
+     - rx_vref_dqs from 70.0 to 88.0 % in steps of 0.286 %.
+     - Built: vref_dqs bench at every corner (rows vref_dqs_monotonic and vref_dqs_step). The duty moves about 0.009 UI a code near the balance.
+   * - L6
+     - A model that formed duty_hi from a table of rx_strobe alone would hide a comparator with swapped inputs.
+     - Hides a failure
+     - The duty testbench drives rx_strobe and rx_duty from the far-pad strobe, the model adds rx_duty's trip offset and takes its polarity from the table, and the lane carries rx_duty and prints duty_hi.
+     - Built: duty testbench inside the model bench at every corner, the model's unit test of a swapped comparator, and the lane's duty_hi.
+   * - L7
+     - The lane's CI time was counted as two segments side by side and not as CPU time, which hid that one more segment a corner no longer fits in 24 GB.
+     - Blocks CI
+     - Both figures are stated, with the memory of a segment.
+     - Built: the lane prints cpu_s_per_bit and mem_gb_per_segment (3.4 GB, one segment a corner), and the README records the CI run's wall time.
+   * - L8
+     - Eight slices put about 1.3 pF on each strobe clock, so the clock buffers alone draw about 3.7 mA against rx_strobe's 2 mA.
+     - Blocks a block budget
+     - rx_strobe is allowed 6 mA with its buffers.
+     - Built: energy row at tt with an eighth of the strobe path.
+
 Crossed corners
 ---------------
 
