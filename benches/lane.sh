@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# The whole transistor lane at one corner: ZQ and Vref codes from DC sweeps, the
-# transmitter's pad timing for the neighbours, then PRBS7 from die A to die B
-# through benches/lane.sp. Only "name = value" lines go to stdout; everything
-# else goes to the run folder.
+# The whole transistor lane at one corner: the model bench for the trained codes,
+# the transmitter's pad timing for the neighbours, then PRBS7 from die A to die B
+# through benches/lane.sp, and the model on the same bits. Only "name = value"
+# lines go to stdout; everything else goes to the run folder.
 set -euo pipefail
 
 root=$PWD
@@ -28,7 +28,7 @@ fail() {
     exit 1
 }
 
-for tool in lanestim lanestitch lanemeas legtable vrefsteps; do
+for tool in lanestim lanestitch lanemeas lanemodel tayra_model; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is not built (make tools)"
 done
 [ -f "$cells" ] || fail "kit cells not found"
@@ -65,11 +65,10 @@ EOF
 
 codes() {
     local dir=$1
-    {
-        echo ".param pu_code=$pu_code pd_code=$pd_code"
-        echo ".param vref_code=${vref_code:-0}"
-        echo ".param dqs_vref_code=${dqs_vref_code:-0}"
-    } >"$dir/codes.spice"
+    local name
+    for name in pu_code_a pd_code_a pu_code_b pd_code_b vref_code_b dqs_vref_code_b; do
+        echo ".param $name=${code[$name]}"
+    done >"$dir/codes.spice"
 }
 
 # one ngspice run in its own folder, CPU seconds and largest resident size in cpu.txt
@@ -83,17 +82,20 @@ simulate() {
     fi
 }
 
-# ZQ codes from the leg table
-folder legs
-{
-    echo "* lane legs at $corner"
-    echo ".include corner.spice"
-    tail -n +2 "$root/benches/leg_table.sp"
-} >"$run/legs/deck.sp"
-simulate legs deck.sp
-"$bin/legtable" "$run/legs" >"$run/legs/codes.txt" || fail "legtable failed"
-pu_code=$(figure "$run/legs/codes.txt" pu_code)
-pd_code=$(figure "$run/legs/codes.txt" pd_code)
+# Codes trained by the logic on the link model, from the model bench in a
+# folder of its own. Die A drives on its own codes and die B terminates and
+# receives on its own, so the two dies never have to agree.
+stage=$run/model_stage
+mkdir -p "$stage"
+bash "$root/benches/model.sh" "$stage" >"$stage/figures.txt" 2>"$stage/stderr.txt" ||
+    fail "the model stage failed: $(tail -n 1 "$stage/stderr.txt")"
+declare -A code
+for name in pu_code_a pd_code_a vref_code_a dqs_vref_code_a pu_code_b pd_code_b vref_code_b dqs_vref_code_b; do
+    code[$name]=$(figure "$stage/codes.txt" "$name")
+    [[ "${code[$name]}" =~ ^[0-9]+$ ]] && [ "${code[$name]}" -le 63 ] || fail "$name = ${code[$name]} is not a code"
+done
+model_corner=$stage/model/corner
+[ -d "$model_corner" ] || fail "the model stage left no corner folder"
 
 # far-pad levels for a zero and a one, die B terminating
 folder levels
@@ -103,18 +105,7 @@ far_zero=$(figure "$run/levels/log.txt" far_zero_v)
 far_one=$(figure "$run/levels/log.txt" far_one_v)
 near_zero=$(figure "$run/levels/log.txt" near_zero_v)
 
-# Vref code nearest the far-pad mid level, from the tap table
-folder taps
-{
-    echo "* lane taps at $corner"
-    echo ".include corner.spice"
-    tail -n +2 "$root/benches/vref.sp"
-} >"$run/taps/deck.sp"
-simulate taps deck.sp
 mid=$(awk -v zero="$far_zero" -v one="$far_one" 'BEGIN { printf "%.6f", (zero + one) / 2 }')
-"$bin/vrefsteps" "$run/taps/vref.dat" --nearest "$mid" >"$run/taps/codes.txt" || fail "vrefsteps failed"
-vref_code=$(figure "$run/taps/codes.txt" nearest_code)
-dqs_vref_code=$vref_code
 
 # transmitter pad timing and edge: two words of ones, then zeros
 folder timing
@@ -134,7 +125,7 @@ neighbour_start=$(awk -v t="$fall_mid" -v e="$edge" -v u="$ui" 'BEGIN { printf "
 # because the previous segment repeats its last word after its own words end.
 vectors="v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o) $slicer_p $slicer_n"
 supplies="vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b
-vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b"
+vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b vdd_duty_b"
 data_start=$(awk -v c="$clock_start" -v o="$data_offset" 'BEGIN { printf "%.6e", c + o }')
 "$bin/lanestim" --words "$words" --vdd "$vdd" --out "$run" --data-start "$data_start" \
     --neighbour-start "$neighbour_start" --neighbour-edge "$edge" || fail "lanestim failed"
@@ -150,8 +141,13 @@ for ((segment = 0; segment < segments; segment++)); do
     "$bin/lanestim" --words "$count" --first-word $((first - 2)) --vdd "$vdd" --out "$run/$name" \
         --data-start "$data_start" --neighbour-start "$neighbour_start" --neighbour-edge "$edge" ||
         fail "lanestim failed"
-    awk -v t="$neighbour_start" -v n="$count" -v u="$ui" \
-        'BEGIN { printf ".param stop_time=%.4e\n", t + (8 * n + 4) * u + 3e-9 }' >"$run/$name/segment.spice"
+    # duty_hi is read 2 ns after the last rising edge of duty_clk (9.5 ns, then every 80 ns)
+    awk -v t="$neighbour_start" -v n="$count" -v u="$ui" 'BEGIN {
+        stop = t + (8 * n + 4) * u + 3e-9
+        edges = int((stop - 2e-9 - 9.5e-9) / 80e-9)
+        if (edges < 1) exit 1
+        printf ".param stop_time=%.4e duty_read=%.4e\n", stop, 9.5e-9 + 80e-9 * edges + 2e-9 }' >"$run/$name/segment.spice" ||
+        fail "segment $segment is too short for two duty_clk edges"
     shift_s=$(awk -v w="$((first - 2))" 'BEGIN { printf "%.6e", w * 5e-9 }')
     joint=0
     [ "$segment" -gt 0 ] && joint=$(awk -v t="$neighbour_start" -v w="$first" -v u="$ui" 'BEGIN { printf "%.6e", t + (8 * w - 2) * u }')
@@ -176,7 +172,7 @@ energy=()
 for supply in vdd_predrv_a vddq_a vddq_b vdd_predrv_b vdd_rx_b vddq_vref_b; do
     energy+=(--energy "$supply:i(v_$supply):1")
 done
-for supply in vdd_dqs_tx_a vddq_dqs_a vddq_dqs_b vdd_dqs_tx_b vdd_strobe_b vddq_dqs_vref_b; do
+for supply in vdd_dqs_tx_a vddq_dqs_a vddq_dqs_b vdd_dqs_tx_b vdd_strobe_b vddq_dqs_vref_b vdd_duty_b; do
     energy+=(--energy "$supply:i(v_$supply):0.125")
 done
 for supply in vdd_ser_a vdd_load_b; do
@@ -189,13 +185,37 @@ done
     --clk-even 'v(clk_e)' --clk-odd 'v(clk_o)' --slicer-p "$slicer_p" --slicer-n "$slicer_n" \
     "${energy[@]}" >"$run/figures.txt" 2>"$run/lanemeas.log" || fail "lanemeas failed (see $run/lanemeas.log)"
 
+# rx_duty's decision at the last duty_clk edge of the run
+duty_volts=$(figure "$run/lane_$((segments - 1))/log.txt" duty_hi_v)
+duty_hi=$(awk -v d="$duty_volts" -v v="$vdd" 'BEGIN { print (d > v / 2) ? 1 : 0 }')
+
+# The model on the lane's own bits, from the model stage's corner folder. Its
+# far-pad eye and sample offset carry no noise. It trains again on the same
+# seed, so its codes must be those the lane ran at.
+beside=$run/model_beside
+mkdir -p "$beside"
+status=0
+"$bin/tayra_model" "$model_corner" --bits "$run/sent.txt" --run "$beside" >"$beside/figures.txt" 2>"$beside/stderr.txt" ||
+    status=$?
+grep -q '^model_eye_height_mv = ' "$beside/figures.txt" ||
+    fail "tayra_model failed beside the lane: $(tail -n 1 "$beside/stderr.txt")"
+[ "$status" = 0 ] || echo "lane: the model beside the lane did not end its training (see $beside/stderr.txt)" >&2
+for name in pu_code_a pd_code_a pu_code_b pd_code_b vref_code_b dqs_vref_code_b; do
+    value=$(figure "$beside/figures.txt" "$name")
+    [ "$value" = "${code[$name]}" ] || fail "the model beside the lane trained $name to $value, the lane ran at ${code[$name]}"
+done
+"$bin/lanemodel" "$run/figures.txt" "$beside/figures.txt" >"$run/agreement.txt" 2>"$run/agreement.log" ||
+    fail "lanemodel failed: $(tail -n 1 "$run/agreement.log")"
+
 cpu=$(cat "$run"/lane_*/cpu.txt | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 memory=$(cat "$run"/lane_*/cpu.txt | awk '{ if ($3 > top) top = $3 } END { printf "%.2f", top / 1e6 }')
 cat "$run/figures.txt"
-echo "pu_code = $pu_code"
-echo "pd_code = $pd_code"
-echo "vref_code = $vref_code"
-echo "dqs_vref_code = $dqs_vref_code"
+cat "$run/agreement.txt"
+echo "duty_hi = $duty_hi"
+echo "duty_hi_v = $duty_volts"
+for name in pu_code_a pd_code_a pu_code_b pd_code_b vref_code_b dqs_vref_code_b; do
+    echo "$name = ${code[$name]}"
+done
 echo "far_zero_v = $far_zero"
 echo "far_mid_pct = $(awk -v m="$mid" -v v="$vdd" 'BEGIN { printf "%.2f", 100 * m / v }')"
 echo "tx_edge_ps = $(awk -v e="$edge" 'BEGIN { printf "%.1f", e * 1e12 }')"
@@ -203,3 +223,4 @@ echo "lane_segments = $segments"
 echo "lane_cpu_s = $cpu"
 echo "cpu_s_per_bit = $(awk -v c="$cpu" -v n="$compared" 'BEGIN { printf "%.2f", c / (8 * n) }')"
 echo "mem_gb_per_segment = $memory"
+echo "model_stage_cpu_s = $(figure "$stage/figures.txt" model_bench_cpu_s)"

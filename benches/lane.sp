@@ -32,6 +32,7 @@ v_vdd_strobe_b vdd_strobe_b 0 {vdd}
 v_vddq_vref_b vddq_vref_b 0 {vdd}
 v_vddq_dqs_vref_b vddq_dqs_vref_b 0 {vdd}
 v_vdd_load_b vdd_load_b 0 {vdd}
+v_vdd_duty_b vdd_duty_b 0 {vdd}
 
 * Clocks come from 50 ohm sources through kit inverters, each source sending
 * the complement of its clock. The sources are tanh(k sin) waves with the 40 ps
@@ -67,6 +68,13 @@ xclk400b_inv clk400b_in 0 0 vbench vbench clk400b sky130_fd_sc_hd__inv_4
 xclk200_inv clk200_in 0 0 vbench vbench clk200 sky130_fd_sc_hd__inv_4
 xclk200b_inv clk200b_in 0 0 vbench vbench clk200b sky130_fd_sc_hd__inv_4
 
+* duty_clk, clk100 divided by eight, rises 7.5 ns after the first clock edge and
+* every 80 ns after that, with the 40 ps edges of the other clocks
+.param half_duty=40n rise_duty={clock_start+7.5n} sharp_duty={1.0986*half_duty/(3.14159265*20p)}
+bduty_src duty_src 0 v = time < rise_duty-half_duty/2 ? vdd : vdd/2*(1-tanh(sharp_duty*sin(pi*(time-rise_duty)/half_duty)))
+rduty_src duty_src duty_in 50
+xduty_inv duty_in 0 0 vbench vbench duty_clk sky130_fd_sc_hd__inv_4
+
 * data, complemented PWL sources vd0 to vd7 from stimulus.spice
 rd0_src d0_src d0_in 50
 rd1_src d1_src d1_in 50
@@ -91,31 +99,43 @@ vmode_a1 mode_a1 0 0
 vmode_b0 mode_b0 0 0
 vmode_b1 mode_b1 0 {vdd}
 
-* code bits from codes.spice, bit i = floor(code/2^i) mod 2
-vpu_code0 pu_code0 0 {vdd*(floor(pu_code)-2*floor(pu_code/2))}
-vpu_code1 pu_code1 0 {vdd*(floor(pu_code/2)-2*floor(pu_code/4))}
-vpu_code2 pu_code2 0 {vdd*(floor(pu_code/4)-2*floor(pu_code/8))}
-vpu_code3 pu_code3 0 {vdd*(floor(pu_code/8)-2*floor(pu_code/16))}
-vpu_code4 pu_code4 0 {vdd*(floor(pu_code/16)-2*floor(pu_code/32))}
-vpu_code5 pu_code5 0 {vdd*(floor(pu_code/32)-2*floor(pu_code/64))}
-vpd_code0 pd_code0 0 {vdd*(floor(pd_code)-2*floor(pd_code/2))}
-vpd_code1 pd_code1 0 {vdd*(floor(pd_code/2)-2*floor(pd_code/4))}
-vpd_code2 pd_code2 0 {vdd*(floor(pd_code/4)-2*floor(pd_code/8))}
-vpd_code3 pd_code3 0 {vdd*(floor(pd_code/8)-2*floor(pd_code/16))}
-vpd_code4 pd_code4 0 {vdd*(floor(pd_code/16)-2*floor(pd_code/32))}
-vpd_code5 pd_code5 0 {vdd*(floor(pd_code/32)-2*floor(pd_code/64))}
-vvref_code0 vref_code0 0 {vdd*(floor(vref_code)-2*floor(vref_code/2))}
-vvref_code1 vref_code1 0 {vdd*(floor(vref_code/2)-2*floor(vref_code/4))}
-vvref_code2 vref_code2 0 {vdd*(floor(vref_code/4)-2*floor(vref_code/8))}
-vvref_code3 vref_code3 0 {vdd*(floor(vref_code/8)-2*floor(vref_code/16))}
-vvref_code4 vref_code4 0 {vdd*(floor(vref_code/16)-2*floor(vref_code/32))}
-vvref_code5 vref_code5 0 {vdd*(floor(vref_code/32)-2*floor(vref_code/64))}
-vdqs_vref_code0 dqs_vref_code0 0 {vdd*(floor(dqs_vref_code)-2*floor(dqs_vref_code/2))}
-vdqs_vref_code1 dqs_vref_code1 0 {vdd*(floor(dqs_vref_code/2)-2*floor(dqs_vref_code/4))}
-vdqs_vref_code2 dqs_vref_code2 0 {vdd*(floor(dqs_vref_code/4)-2*floor(dqs_vref_code/8))}
-vdqs_vref_code3 dqs_vref_code3 0 {vdd*(floor(dqs_vref_code/8)-2*floor(dqs_vref_code/16))}
-vdqs_vref_code4 dqs_vref_code4 0 {vdd*(floor(dqs_vref_code/16)-2*floor(dqs_vref_code/32))}
-vdqs_vref_code5 dqs_vref_code5 0 {vdd*(floor(dqs_vref_code/32)-2*floor(dqs_vref_code/64))}
+* code bits from codes.spice, bit i = floor(code/2^i) mod 2, die A's drive codes and die B's own
+vpu_code_a0 pu_code_a0 0 {vdd*(floor(pu_code_a)-2*floor(pu_code_a/2))}
+vpu_code_a1 pu_code_a1 0 {vdd*(floor(pu_code_a/2)-2*floor(pu_code_a/4))}
+vpu_code_a2 pu_code_a2 0 {vdd*(floor(pu_code_a/4)-2*floor(pu_code_a/8))}
+vpu_code_a3 pu_code_a3 0 {vdd*(floor(pu_code_a/8)-2*floor(pu_code_a/16))}
+vpu_code_a4 pu_code_a4 0 {vdd*(floor(pu_code_a/16)-2*floor(pu_code_a/32))}
+vpu_code_a5 pu_code_a5 0 {vdd*(floor(pu_code_a/32)-2*floor(pu_code_a/64))}
+vpd_code_a0 pd_code_a0 0 {vdd*(floor(pd_code_a)-2*floor(pd_code_a/2))}
+vpd_code_a1 pd_code_a1 0 {vdd*(floor(pd_code_a/2)-2*floor(pd_code_a/4))}
+vpd_code_a2 pd_code_a2 0 {vdd*(floor(pd_code_a/4)-2*floor(pd_code_a/8))}
+vpd_code_a3 pd_code_a3 0 {vdd*(floor(pd_code_a/8)-2*floor(pd_code_a/16))}
+vpd_code_a4 pd_code_a4 0 {vdd*(floor(pd_code_a/16)-2*floor(pd_code_a/32))}
+vpd_code_a5 pd_code_a5 0 {vdd*(floor(pd_code_a/32)-2*floor(pd_code_a/64))}
+vpu_code_b0 pu_code_b0 0 {vdd*(floor(pu_code_b)-2*floor(pu_code_b/2))}
+vpu_code_b1 pu_code_b1 0 {vdd*(floor(pu_code_b/2)-2*floor(pu_code_b/4))}
+vpu_code_b2 pu_code_b2 0 {vdd*(floor(pu_code_b/4)-2*floor(pu_code_b/8))}
+vpu_code_b3 pu_code_b3 0 {vdd*(floor(pu_code_b/8)-2*floor(pu_code_b/16))}
+vpu_code_b4 pu_code_b4 0 {vdd*(floor(pu_code_b/16)-2*floor(pu_code_b/32))}
+vpu_code_b5 pu_code_b5 0 {vdd*(floor(pu_code_b/32)-2*floor(pu_code_b/64))}
+vpd_code_b0 pd_code_b0 0 {vdd*(floor(pd_code_b)-2*floor(pd_code_b/2))}
+vpd_code_b1 pd_code_b1 0 {vdd*(floor(pd_code_b/2)-2*floor(pd_code_b/4))}
+vpd_code_b2 pd_code_b2 0 {vdd*(floor(pd_code_b/4)-2*floor(pd_code_b/8))}
+vpd_code_b3 pd_code_b3 0 {vdd*(floor(pd_code_b/8)-2*floor(pd_code_b/16))}
+vpd_code_b4 pd_code_b4 0 {vdd*(floor(pd_code_b/16)-2*floor(pd_code_b/32))}
+vpd_code_b5 pd_code_b5 0 {vdd*(floor(pd_code_b/32)-2*floor(pd_code_b/64))}
+vvref_code_b0 vref_code_b0 0 {vdd*(floor(vref_code_b)-2*floor(vref_code_b/2))}
+vvref_code_b1 vref_code_b1 0 {vdd*(floor(vref_code_b/2)-2*floor(vref_code_b/4))}
+vvref_code_b2 vref_code_b2 0 {vdd*(floor(vref_code_b/4)-2*floor(vref_code_b/8))}
+vvref_code_b3 vref_code_b3 0 {vdd*(floor(vref_code_b/8)-2*floor(vref_code_b/16))}
+vvref_code_b4 vref_code_b4 0 {vdd*(floor(vref_code_b/16)-2*floor(vref_code_b/32))}
+vvref_code_b5 vref_code_b5 0 {vdd*(floor(vref_code_b/32)-2*floor(vref_code_b/64))}
+vdqs_vref_code_b0 dqs_vref_code_b0 0 {vdd*(floor(dqs_vref_code_b)-2*floor(dqs_vref_code_b/2))}
+vdqs_vref_code_b1 dqs_vref_code_b1 0 {vdd*(floor(dqs_vref_code_b/2)-2*floor(dqs_vref_code_b/4))}
+vdqs_vref_code_b2 dqs_vref_code_b2 0 {vdd*(floor(dqs_vref_code_b/4)-2*floor(dqs_vref_code_b/8))}
+vdqs_vref_code_b3 dqs_vref_code_b3 0 {vdd*(floor(dqs_vref_code_b/8)-2*floor(dqs_vref_code_b/16))}
+vdqs_vref_code_b4 dqs_vref_code_b4 0 {vdd*(floor(dqs_vref_code_b/16)-2*floor(dqs_vref_code_b/32))}
+vdqs_vref_code_b5 dqs_vref_code_b5 0 {vdd*(floor(dqs_vref_code_b/32)-2*floor(dqs_vref_code_b/64))}
 
 * all seven legs in use
 vleg_en0 leg_en0 0 {vdd}
@@ -145,18 +165,27 @@ rqn2_b qn2_b vterm 34
 
 xlane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b clk800q clk800qb
 + mode_a0 mode_a1 mode_b0 mode_b1
-+ pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
++ pu_code_a0 pu_code_a1 pu_code_a2 pu_code_a3 pu_code_a4 pu_code_a5 pd_code_a0 pd_code_a1 pd_code_a2 pd_code_a3 pd_code_a4 pd_code_a5
++ pu_code_b0 pu_code_b1 pu_code_b2 pu_code_b3 pu_code_b4 pu_code_b5 pd_code_b0 pd_code_b1 pd_code_b2 pd_code_b3 pd_code_b4 pd_code_b5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6
-+ vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5
-+ dqs_vref_code0 dqs_vref_code1 dqs_vref_code2 dqs_vref_code3 dqs_vref_code4 dqs_vref_code5
-+ ibias_b ibias_strobe_b
++ vref_code_b0 vref_code_b1 vref_code_b2 vref_code_b3 vref_code_b4 vref_code_b5
++ dqs_vref_code_b0 dqs_vref_code_b1 dqs_vref_code_b2 dqs_vref_code_b3 dqs_vref_code_b4 dqs_vref_code_b5
++ ibias_b ibias_strobe_b duty_clk duty_hi
 + nb1_a nb2_a nb1_b nb2_b qn1_a qn2_a qn1_b qn2_b
 + pad_a pad_b dqs_a dqs_b vref_b dqs_vref_b clk_e clk_o q_e q_o
 + vdd_ser_a vdd_predrv_a vddq_a vdd_dqs_tx_a vddq_dqs_a
-+ vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b 0 tayra_lane
++ vdd_predrv_b vddq_b vdd_dqs_tx_b vddq_dqs_b vdd_rx_b vdd_strobe_b vddq_vref_b vddq_dqs_vref_b vdd_load_b vdd_duty_b 0 tayra_lane
 
 .include stimulus.spice
 .include segment.spice
+
+* The duty filters start at VDD/2, the level the strobe clocks average to, as in
+* the duty testbench. From the rails they would take about 150 ns to settle.
+.ic v(xlane.xduty_b.mid_e)={vdd/2} v(xlane.xduty_b.mid_o)={vdd/2}
++ v(xlane.xduty_b.filt_e)={vdd/2} v(xlane.xduty_b.filt_o)={vdd/2}
+
+* duty_hi after the last rising edge of duty_clk, duty_read from segment.spice
+.meas tran duty_hi_v find v(duty_hi) at={duty_read}
 
 * device bypass and reltol 2e-3 moved no clock or pad edge of a 15 ns profile
 * run by more than 2.2 ps, nor its energy by more than 0.03 %
@@ -167,16 +196,16 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b clk80
 set wr_singlescale
 set wr_vecnames
 save v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
-+ v(xlane.xdq_rx_b.xfe.data_p) v(xlane.xdq_rx_b.xfe.data_n)
++ v(xlane.xdq_rx_b.xfe.data_p) v(xlane.xdq_rx_b.xfe.data_n) v(duty_hi)
 + i(v_vdd_ser_a) i(v_vdd_predrv_a) i(v_vddq_a) i(v_vdd_dqs_tx_a) i(v_vddq_dqs_a)
 + i(v_vdd_predrv_b) i(v_vddq_b) i(v_vdd_dqs_tx_b) i(v_vddq_dqs_b) i(v_vdd_rx_b)
-+ i(v_vdd_strobe_b) i(v_vddq_vref_b) i(v_vddq_dqs_vref_b) i(v_vdd_load_b)
++ i(v_vdd_strobe_b) i(v_vddq_vref_b) i(v_vddq_dqs_vref_b) i(v_vdd_load_b) i(v_vdd_duty_b)
 run
 rusage all
 wrdata lane.dat v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
 + v(xlane.xdq_rx_b.xfe.data_p) v(xlane.xdq_rx_b.xfe.data_n)
 + i(v_vdd_ser_a) i(v_vdd_predrv_a) i(v_vddq_a) i(v_vdd_dqs_tx_a) i(v_vddq_dqs_a)
 + i(v_vdd_predrv_b) i(v_vddq_b) i(v_vdd_dqs_tx_b) i(v_vddq_dqs_b) i(v_vdd_rx_b)
-+ i(v_vdd_strobe_b) i(v_vddq_vref_b) i(v_vddq_dqs_vref_b) i(v_vdd_load_b)
++ i(v_vdd_strobe_b) i(v_vddq_vref_b) i(v_vddq_dqs_vref_b) i(v_vdd_load_b) i(v_vdd_duty_b)
 .endc
 .end

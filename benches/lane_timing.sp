@@ -79,18 +79,30 @@ vmode_a1 mode_a1 0 0
 vmode_b0 mode_b0 0 0
 vmode_b1 mode_b1 0 {vdd}
 
-vpu_code0 pu_code0 0 {vdd*(floor(pu_code)-2*floor(pu_code/2))}
-vpu_code1 pu_code1 0 {vdd*(floor(pu_code/2)-2*floor(pu_code/4))}
-vpu_code2 pu_code2 0 {vdd*(floor(pu_code/4)-2*floor(pu_code/8))}
-vpu_code3 pu_code3 0 {vdd*(floor(pu_code/8)-2*floor(pu_code/16))}
-vpu_code4 pu_code4 0 {vdd*(floor(pu_code/16)-2*floor(pu_code/32))}
-vpu_code5 pu_code5 0 {vdd*(floor(pu_code/32)-2*floor(pu_code/64))}
-vpd_code0 pd_code0 0 {vdd*(floor(pd_code)-2*floor(pd_code/2))}
-vpd_code1 pd_code1 0 {vdd*(floor(pd_code/2)-2*floor(pd_code/4))}
-vpd_code2 pd_code2 0 {vdd*(floor(pd_code/4)-2*floor(pd_code/8))}
-vpd_code3 pd_code3 0 {vdd*(floor(pd_code/8)-2*floor(pd_code/16))}
-vpd_code4 pd_code4 0 {vdd*(floor(pd_code/16)-2*floor(pd_code/32))}
-vpd_code5 pd_code5 0 {vdd*(floor(pd_code/32)-2*floor(pd_code/64))}
+vpu_code_a0 pu_code_a0 0 {vdd*(floor(pu_code_a)-2*floor(pu_code_a/2))}
+vpu_code_a1 pu_code_a1 0 {vdd*(floor(pu_code_a/2)-2*floor(pu_code_a/4))}
+vpu_code_a2 pu_code_a2 0 {vdd*(floor(pu_code_a/4)-2*floor(pu_code_a/8))}
+vpu_code_a3 pu_code_a3 0 {vdd*(floor(pu_code_a/8)-2*floor(pu_code_a/16))}
+vpu_code_a4 pu_code_a4 0 {vdd*(floor(pu_code_a/16)-2*floor(pu_code_a/32))}
+vpu_code_a5 pu_code_a5 0 {vdd*(floor(pu_code_a/32)-2*floor(pu_code_a/64))}
+vpd_code_a0 pd_code_a0 0 {vdd*(floor(pd_code_a)-2*floor(pd_code_a/2))}
+vpd_code_a1 pd_code_a1 0 {vdd*(floor(pd_code_a/2)-2*floor(pd_code_a/4))}
+vpd_code_a2 pd_code_a2 0 {vdd*(floor(pd_code_a/4)-2*floor(pd_code_a/8))}
+vpd_code_a3 pd_code_a3 0 {vdd*(floor(pd_code_a/8)-2*floor(pd_code_a/16))}
+vpd_code_a4 pd_code_a4 0 {vdd*(floor(pd_code_a/16)-2*floor(pd_code_a/32))}
+vpd_code_a5 pd_code_a5 0 {vdd*(floor(pd_code_a/32)-2*floor(pd_code_a/64))}
+vpu_code_b0 pu_code_b0 0 {vdd*(floor(pu_code_b)-2*floor(pu_code_b/2))}
+vpu_code_b1 pu_code_b1 0 {vdd*(floor(pu_code_b/2)-2*floor(pu_code_b/4))}
+vpu_code_b2 pu_code_b2 0 {vdd*(floor(pu_code_b/4)-2*floor(pu_code_b/8))}
+vpu_code_b3 pu_code_b3 0 {vdd*(floor(pu_code_b/8)-2*floor(pu_code_b/16))}
+vpu_code_b4 pu_code_b4 0 {vdd*(floor(pu_code_b/16)-2*floor(pu_code_b/32))}
+vpu_code_b5 pu_code_b5 0 {vdd*(floor(pu_code_b/32)-2*floor(pu_code_b/64))}
+vpd_code_b0 pd_code_b0 0 {vdd*(floor(pd_code_b)-2*floor(pd_code_b/2))}
+vpd_code_b1 pd_code_b1 0 {vdd*(floor(pd_code_b/2)-2*floor(pd_code_b/4))}
+vpd_code_b2 pd_code_b2 0 {vdd*(floor(pd_code_b/4)-2*floor(pd_code_b/8))}
+vpd_code_b3 pd_code_b3 0 {vdd*(floor(pd_code_b/8)-2*floor(pd_code_b/16))}
+vpd_code_b4 pd_code_b4 0 {vdd*(floor(pd_code_b/16)-2*floor(pd_code_b/32))}
+vpd_code_b5 pd_code_b5 0 {vdd*(floor(pd_code_b/32)-2*floor(pd_code_b/64))}
 vleg_en0 leg_en0 0 {vdd}
 vleg_en1 leg_en1 0 {vdd}
 vleg_en2 leg_en2 0 {vdd}
@@ -108,13 +120,13 @@ rnb2_b nb2_b vterm 34
 
 * die A's data transmitter, die B's termination alone
 xdq_tx_a d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b mode_a0 mode_a1
-+ pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
++ pu_code_a0 pu_code_a1 pu_code_a2 pu_code_a3 pu_code_a4 pu_code_a5 pd_code_a0 pd_code_a1 pd_code_a2 pd_code_a3 pd_code_a4 pd_code_a5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 pad_a vdd_ser_a vdd_predrv_a vddq_a 0 tayra_dq_tx
 cin_a pad_a 0 30f
 xchan nb1_a pad_a nb2_a nb1_b pad_b nb2_b 0 chan_pkg
 xpredrv_b 0 mode_b0 mode_b1 clk800 clk800b vdd_predrv_b 0 pu_on_b_b pd_on_b_b tx_predrv
-xdrv_b pad_b pu_on_b_b pd_on_b_b pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5
-+ pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5
+xdrv_b pad_b pu_on_b_b pd_on_b_b pu_code_b0 pu_code_b1 pu_code_b2 pu_code_b3 pu_code_b4 pu_code_b5
++ pd_code_b0 pd_code_b1 pd_code_b2 pd_code_b3 pd_code_b4 pd_code_b5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 vddq_b 0 tx_drv
 xesd_b pad_b vddq_b 0 io_esd
 cin_b pad_b 0 30f

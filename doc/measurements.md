@@ -85,3 +85,15 @@ The tool exits with status 1, and prints no figure, when any of the following ho
 - a supply source gives less than -0.01 pJ/bit, or any figure is not finite
 
 An option that is unknown, repeated, missing or out of range exits with status 2.
+
+## Model agreement
+
+`lanemodel LANE_FIGURES MODEL_FIGURES` compares the link model with the lane on the same sent bits. It reads the figures printed by `lanemeas` and by tayra_model, in which every non-blank line must be `name = number`.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| eye_height_error_pct | % | 100 times the magnitude of model_eye_height_mv less eye_height_mv, over eye_height_mv |
+| model_eye_height_mv | mV | the model's far-pad eye height |
+| model_sample_offset_ui | UI | the model's sampling offset, signed as sample_offset_ui |
+
+The error is taken on the transistor eye, so a model 20 % high and one 20 % low against the same lane give the same figure. The run fails, printing nothing, when a file cannot be read, a line is not a figure, eye_height_mv, sample_offset_ui, model_eye_height_mv or model_sample_offset_ui is missing or not finite, or the transistor eye is closed (eye_height_mv at or below zero), because a closed eye has no relative error.

@@ -84,3 +84,13 @@ At ss the figures agree with the earlier six-segment run on the same circuits an
 ## Clock sources placed 50 ps and 675 ps early
 
 The first profile run with smooth clock sources moved clk_e by 674 ps. A B-source expression takes a braced parameter expression as pasted text without parentheses, so `time-{2e-9+312.5p+25p}` became `time-2e-9+312.5p+25p`. The clock expressions now use parameters by name (`time-fall800q`), and a single source checked against a pulse source crosses mid level at the same instants within 0.1 ps.
+
+## Trained codes in place of the DC sweeps
+
+The lane first took its ZQ codes from the leg table and one Vref code from the tap table, and used that code on the strobe's ladder as well. The strobe's threshold then sat near the DQ mid level (75 % of VDDQ), well below the 79 % at which the far-pad strobe's high and low times match, and the strobe duty error was 0.15 UI at tt (lane, signoff sim, tt, schematic). The lane now runs the model bench first and takes every code from the logic's training on the link model, each die on its own code ports, with rx_vref_dqs on dqs_vref_code_b and rx_duty on the slicer clocks.
+
+At tt the model stage trained both dies to pu_code 28, pd_code 26, vref_code 37 and dqs_vref_code 40 (model stage of the lane, signoff sim, tt). The duty testbench inside it found its balance at code 41 with duty_hi changing between 40 and 41, so the trained strobe code lies one code below the balance, on the side where duty_hi is high.
+
+A first run of the lane deck in a folder built from another bench's header and cell files stopped in gmin stepping with the bench inverters at mid level. The same deck on the signoff tt header and the project's cells found its operating point by dynamic gmin stepping, as the lane did before, so the fault lay in that folder and not in the deck.
+
+The lane transient at tt had used 2,460 CPU seconds and had not ended 41 minutes into its run, against 1454 CPU seconds for the whole transient before these changes. rx_vref_dqs (its decoder holds 296 static transistors) and rx_duty were added to die B.
