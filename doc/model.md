@@ -161,6 +161,6 @@ The model bench writes a corner folder from the characterisation decks at each c
 | model_bits_per_cpu_s | about 1.6 million decisions a CPU second over eight DQ and both dies, 0.19 CPU seconds for the training run and 0.95 CPU seconds for the whole program, most of it in the eye and margin, whose pattern lines sum the tail of every earlier bit |
 | model_line_bits_per_cpu_s | 1.3 to 1.8 million with PRBS senders in place of the logic, on a machine loaded by other runs |
 
-doc/plots/model_training.png and doc/plots/model_margin.png show this run (`make model-speed model-plots`).
+doc/plots/model_training.png and doc/plots/model_margin.png show the model on the tt corner folder that the lane bench's model stage wrote in the sign-off run of .ci/run (`make model-speed model-plots` with MODEL_CORNER set to that folder): training ends at 36.55 us with pu_code 28, pd_code 26, vref_code 37 and dqs_vref_code 40 on both dies, and a Vref margin of 219 mV (estimate).
 
 With the leg and tap tables of tt (signoff sim of benches/leg_table.sp and benches/vref.sp) in place of the synthetic ones, the logic's ZQ loop on the model ends at pu_code 26 and pd_code 23, the codes that the end-code rule of the leg table picks.
