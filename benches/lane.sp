@@ -207,5 +207,7 @@ wrdata lane.dat v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
 + i(v_vdd_ser_a) i(v_vdd_predrv_a) i(v_vddq_a) i(v_vdd_dqs_tx_a) i(v_vddq_dqs_a)
 + i(v_vdd_predrv_b) i(v_vddq_b) i(v_vdd_dqs_tx_b) i(v_vddq_dqs_b) i(v_vdd_rx_b)
 + i(v_vdd_strobe_b) i(v_vddq_vref_b) i(v_vddq_dqs_vref_b) i(v_vdd_load_b) i(v_vdd_duty_b)
+* batch mode would run the .tran line once more after this block, because the deck has .meas lines
+quit
 .endc
 .end

@@ -143,5 +143,7 @@ cin_b pad_b 0 30f
 .control
 save v(pad_a)
 run
+* batch mode would run the .tran line once more after this block, because the deck has .meas lines
+quit
 .endc
 .end

@@ -94,3 +94,7 @@ At tt the model stage trained both dies to pu_code 28, pd_code 26, vref_code 37 
 A first run of the lane deck in a folder built from another bench's header and cell files stopped in gmin stepping with the bench inverters at mid level. The same deck on the signoff tt header and the project's cells found its operating point by dynamic gmin stepping, as the lane did before, so the fault lay in that folder and not in the deck.
 
 The lane transient at tt had used 2,460 CPU seconds and had not ended 41 minutes into its run, against 1454 CPU seconds for the whole transient before these changes. rx_vref_dqs (its decoder holds 296 static transistors) and rx_duty were added to die B.
+
+## Transient run twice
+
+The first sign-off run on the trained codes took about 48 CPU minutes a corner for the lane transient, twice the figure before. The log showed a second "Initial Transient Solution" after the control block had written lane.dat. In batch mode ngspice runs the deck's .tran line once more after the control block when the deck holds .meas lines, and the duty_hi_v measure had added one to benches/lane.sp (benches/lane_timing.sp had three already, so the timing deck always ran twice). Both control blocks now end with quit, and the timing deck at tt takes 61 CPU seconds instead of about 120, with the same fall_mid, fall_20 and fall_80 to the last digit.
