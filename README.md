@@ -1,52 +1,59 @@
 # tayra-stack
 
-tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-die DRAM package, on SKY130 at 1.8 V ±5% from 0 to 105 °C. It carries 1.6 Gb/s per pin with pseudo-open-drain signalling between a logic die and a memory die bonded above it. Both dies carry the same slice. The transmitting die drives with seven 240 ohm pull-down and seven 240 ohm pull-up legs trimmed by a six-bit ZQ code, and the receiving die turns on the same pull-up legs as its 34 ohm termination to VDDQ. The receiver compares its pad against a trained reference in a two-stage pre-amplifier and samples it with two StrongARM slicers, one on each edge of the forwarded strobe.
+tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-die DRAM package, on SKY130 at 1.8 V ±5% from 0 to 105 °C. It carries 1.6 Gb/s per pin with pseudo-open-drain signalling between a logic die and a memory die bonded above it. Both dies carry the same slice. The transmitting die drives with seven 240 ohm pull-down and seven 240 ohm pull-up legs trimmed by six-bit ZQ codes, and the receiving die turns on the same pull-up legs as its 34 ohm termination to VDDQ. The receiver compares its pad against a trained reference in a two-stage pre-amplifier and samples it with two StrongARM slicers, one on each edge of the forwarded strobe. The strobe receiver has its own reference ladder, trained on the strobe's duty by rx_duty. On each die the training logic calibrates both leg sets against a 240 ohm RZQ through zq_cal, finds the strobe threshold and searches the Vref of both directions on PRBS7, and the link model runs that logic over eight DQ and the strobe on figures that ngspice measures at the same corner.
 
 ```
  die A (drive)                                   package                                  die B (receive, odt)
  d[7:0] @200M -> tx_ser8 -> tx_predrv -> tx_drv -+- io_esd - pad - bond - coupled trace - bond - pad - io_esd -+- tx_drv (pull-ups on, 34 ohm)
  clk800 I, clk400, clk200  (8:1 latch muxes)     |                    two neighbours                           +- rx_frontend: rx_preamp -> rx_level -> buffers -> slicer_e, slicer_o -> q_e, q_o
-                                                 |                                                             |                ^ vref from rx_vref (6-bit code)
- clk800 Q -> tx_latch_mux -> tx_predrv -> tx_drv - DQS pad ------ a copy of the channel, quiet neighbours ----- DQS pad -> rx_strobe: rx_preamp -> rx_level -> clock buffers -> clk_e, clk_o (eight slices)
-                                                                                                                               ^ vref from its own rx_vref
+                                                 |                                                             |                ^ vref from rx_vref (vref_code)
+ clk800 Q -> tx_latch_mux -> tx_predrv -> tx_drv - DQS pad ------ a copy of the channel, quiet neighbours ----- DQS pad -> rx_strobe -> clock buffers -> clk_e, clk_o (eight slices) -> rx_duty -> duty_hi
+                                                                                                                               ^ vref from rx_vref_dqs (dqs_vref_code)
+ RZQ 240 ohm -> zq_cal (replica legs, comparator) -> zq_cmp            each die: tayra_logic (ZQ loop, strobe and Vref search, PRBS7, receive FIFO, APB registers)
 ```
 
 ## Results
 
+Figures from the sign-off run of `.ci/run` on a clean clone, revision 5194dbc (lane, model stage and ss lane figures), and from the bench runs named where the sign-off run had not printed them yet.
+
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | 0 errors in 32 bits (a six-word run at tt); the 256-bit run is left to the sign-off run | lane, tt, schematic |
-| PRBS7 errors at ss and ff | 0 in at least 254 bits | 0 errors in 256 bits at ss; ff is left to the sign-off run | lane, ss (six joined segments), schematic |
-| Far-pad eye height at ss | at least 300 mV | 467 mV | lane, ss (six joined segments, 256 bits), schematic, front end not yet extracted |
-| Far-pad eye width at ss | at least 0.5 UI | 0.82 UI | lane, ss (six joined segments, 256 bits), schematic, front end not yet extracted |
-| Energy at tt | at most 40 pJ/bit | 20.0 pJ/bit (a six-word run at tt) | lane, tt, schematic |
-| Sampling margin to the nearer eye edge | at least 0.1 UI (plan) | 0.35 UI at tt (six words), 0.29 UI at ss | lane, schematic |
-| Strobe duty error | at most 0.05 UI (plan) | 0.17 UI at tt (six words), 0.19 UI at ss, over budget (see signoff/pending) | lane, schematic |
-| Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % | vref, tt, ss and ff, schematic |
-| Vref step, largest and smallest | at most 12 mV, at least 1 mV | 10.68 mV, 9.66 mV | vref, tt, ss and ff, schematic |
-| Trace loss at 800 MHz | 4.0 to 4.4 dB | 4.198 dB | channel, channel model |
-| Far-end crosstalk at 800 MHz | -20.0 to -19.0 dB | -19.53 dB | channel, channel model |
-| Pulse against inverse FFT | at most 3 % | 0.0075 % | channel, channel model |
-| Pull-up and pull-down impedance at 0.5 VDDQ | 30.6 to 37.4 ohm | 34.96 and 35.45 ohm at tt, 35.46 and 35.82 at ss, 34.90 and 35.15 at ff | leg_table at the DC-sweep codes, schematic; the row itself waits for the logic's codes on the model |
-| Resolve of +-40 mV at the pad | at most 250 ps | 142, 196 and 108 ps at tt, ss and ff | resolve, `signoff sim`, schematic; not yet in the sign-off run |
-| Training time, open-ZQ flag, Vref margin, model agreement | see the specification | not built | |
-| Lane simulation cost | | 35.3 CPU seconds a compared bit at ss (six segments, 9042 CPU seconds in all) | lane, ss |
+| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | 0 errors in 256 bits | lane, sign-off run, tt, schematic |
+| PRBS7 errors at every corner | 0 in at least 254 bits | 0 in 256 bits at tt and ss; ff see below | lane, sign-off run, schematic |
+| Far-pad eye height at ss | at least 300 mV | 463 mV (513 mV at tt) | lane, sign-off run, schematic, front end not yet extracted |
+| Far-pad eye width at ss | at least 0.5 UI (stretch 0.6 UI) | 0.78 UI (0.84 UI at tt) | lane, sign-off run, schematic |
+| Energy at tt | at most 40 pJ/bit | 20.0 pJ/bit (driver, termination, receiver, an eighth of the strobe path with rx_duty) | lane, sign-off run, tt, schematic |
+| Pull-up and pull-down impedance at 0.5 VDDQ on the codes the logic found | 30.6 to 37.4 ohm | 34.10 and 34.10 ohm at tt (codes 28, 26), 34.02 and 34.17 at ss (44, 54), 33.86 and 34.05 at ff (15, 12) | model bench, transistor driver at the model's codes; tt from the sign-off run's lane model stage, ss and ff from a signoff sim of the model bench |
+| Training time from reset | at most 40 us | 36.55 us at every corner (fixed schedule) | model on each corner's tables, sign-off run |
+| Open RZQ flag and its time | flag set, within 40 us | flag at 6.42 us at every corner | model, sign-off run |
+| Model eye height against transistors | within 20 % | 3.9 % at tt, 6.0 % at ss | lane against the model on the same 256 bits, sign-off run |
+| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 219 mV at tt (estimate, with 2 ps rms clock jitter, 6 mV slicer offset sigma and the pre-amplifier's noise) | model, sign-off run's tt tables |
+| Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % at tt | vref, signoff sim, tt, schematic |
+| Vref step, largest and smallest, over 20 mismatch samples | at most 12 mV, at least 1 mV | 10.35 mV, 9.96 mV at tt | vref, signoff sim, tt, schematic |
+| Resolve of +-40 mV at the pad | at most 250 ps | 145, 202 and 108 ps at tt, ss and ff; 198 to 220 ps over 30 mismatch samples at ss, no wrong decision | resolve, signoff sim, schematic |
+| Trace loss, far-end crosstalk, pulse against inverse FFT at 800 MHz | 4.0 to 4.4 dB, -20.0 to -19.0 dB, at most 3 % | 4.198 dB, -19.53 dB, 0.0075 % | channel, channel model |
+| Logic bench failures and cases, unknown outputs after reset | 0, at least 6, 0 | 0 of 22, 0 | logic bench (Verilator testbench around the model, Icarus reset test) |
+| Strobe duty error on the trained dqs_vref_code (plan) | at most 0.05 UI | 0.026 UI at tt (code 40), 0.007 UI at ss (code 47), duty_hi 1 at both | lane, sign-off run, schematic |
+| Sampling margin to the nearer eye edge (plan) | at least 0.1 UI | 0.40 UI at tt, 0.36 UI at ss; the model's sampling offset is -0.08 UI against the lane's -0.19 UI | lane and model, sign-off run |
+| Lane cost (plan) | at most 5 CPU s a compared bit | 5.5 and 5.1 CPU s a bit at tt and ss for the lane transient, 3.4 GB, one segment a corner, plus about 890 CPU s of model stage | lane, sign-off run (the transient ran twice in that run, so its printed cpu_s_per_bit of 11.5 and 10.5 is halved here from ngspice's own analysis time; fixed since) |
+| Model speed | | about 1.3 million simulated bits a CPU second over eight DQ and both dies | `make model-speed` on the tt tables of the sign-off run |
 
-The sign-off run is `make test` (`signoff run -j 3 signoff/tayra.toml`). Its figures are in build/signoff/tayra/report.json and spec/table.md.
-
-Every figure above comes from the run named beside it. "Schematic" means the hand-written transistor netlists of spice/ with estimated wire loads, simulated in ngspice 45 on the kit's models. Nothing is extracted from a layout yet, and the model, the logic, the flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending).
+Every figure above comes from the run named beside it. "Sign-off run" is the one `signoff run -j 3 signoff/tayra.toml` of `.ci/run` on a clean clone of this revision (its report is build/signoff/tayra/report.json and its table spec/table.md). "Schematic" means the hand-written transistor netlists of spice/ with estimated wire loads, simulated in ngspice 45 on the kit's models, and "model" the link model of model/ around the Verilated logic of rtl/, on tables that the model bench measured on those schematics at the same corner. Nothing is extracted from a layout yet, and the flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending) with every other open item.
 
 ## Set-up and use
 
-The project needs the machine's own tools: `signoff` (the project's sign-off command), ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), g++ and GNU make. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the machine's own tools: `signoff` (the project's sign-off command), ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Verilator, Icarus Verilog, the machine's Yosys with read_slang built in, g++, GNU make and python3. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the tools and runs the whole transistor lane at typical, printing its figures |
-| `make test` | builds everything, runs the unit tests, then `signoff run signoff/tayra.toml` and prints signoff/pending |
+| `make lane` | builds the tools and the model, then runs the lane bench at typical: the model stage trains the logic on the link model, and the whole transistor lane runs on the codes it found, printing its figures |
+| `make test` | builds everything, runs the unit tests of the tools and the model, then `signoff run signoff/tayra.toml` and prints signoff/pending |
 | `make unit` | the unit tests of the measurement and generator tools alone |
+| `make model-test` | the unit tests of the link model |
+| `make model-speed` | the model on one corner folder, printing its simulated bits per CPU second (a benchmark, not a test) |
+| `make crossed` | each block's shortest testbench at the crossed corners, outside CI (doc/crossed.md) |
 | `make channel` | regenerates channel/chan_pkg.spice from its generator |
-| `make plots` | redraws the plots in doc/plots from the last runs |
+| `make plots`, `make model-plots` | redraw the plots in doc/plots from the last runs |
 
 `.ci/run` installs the packages that the build uses and runs `make test`.
 
@@ -57,8 +64,11 @@ The project needs the machine's own tools: `signoff` (the project's sign-off com
 | spice/ | one hand-written ngspice subcircuit a block |
 | spice/top/ | the slice, the strobe transmitter and receiver, the clock load of eight slices and the two-die lane |
 | channel/ | the generated package channel |
-| benches/ | the ngspice decks and the lane script |
+| benches/ | the ngspice decks, the lane and model bench scripts, and the crossed-corner configuration |
+| rtl/ | the training logic in SystemVerilog |
+| tb/ | the logic's reset test in Icarus and its testbench around the link model |
+| model/ | the link model in C++, its tests and make rules |
 | tools/ | C++ tools: channel generator, lane stimulus, lane measurement, post-processors |
-| tests/ | unit tests and their cases |
+| tests/ | unit tests, test cases and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet pages, the design review, design notes and plots |
+| doc/ | block pages, the logic and model pages, the design review, design notes and plots |
