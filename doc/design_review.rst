@@ -49,7 +49,7 @@ First review
      - A fixed strobe threshold near 74.4 % gives 0.096 UI of duty error when the far-pad mid level moves to 0.73 or 0.78 VDDQ.
      - Degrades margin
      - The strobe's rx_vref has a code port. It holds 75.5 % during training and takes the trained DQ code after it.
-     - Built: the strobe has its own rx_vref on the DQ code, and the lane prints strobe_duty_error_ui at every corner. The lane shows more than 0.05 UI even at the nominal mid level, because the DQS waveform balances above the DQ code (doc/notes/rx.md). That fix is still open.
+     - Built: the strobe's ladder is rx_vref_dqs on its own trained code (see L1), and the lane prints strobe_duty_error_ui and duty_hi on the trained code at every corner (0.026 UI at tt and 0.007 UI at ss in the sign-off run).
    * - R8
      - Mode bits from 100 MHz flip-flops spread 540 ps over corners, so a turnaround can add or cut a strobe edge.
      - Degrades margin at every turnaround
@@ -59,7 +59,7 @@ First review
      - The model sampled at the far-pad strobe crossing, without the receiver path delays.
      - Hides R1
      - The model places its sampler from the measured pad-to-slicer delays.
-     - To come with the model (model_agreement row).
+     - Built: the model bench measures the pad-to-slicer and pad-to-clock delays and the aperture at every corner, the model places its sampler from them, and the lane prints model_sample_offset_ui beside sample_offset_ui with eye_height_error_pct (row model_agreement).
 
 Second review
 -------------
