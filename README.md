@@ -14,7 +14,7 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone, revision 5194dbc (lane, model stage and ss lane figures), and from the bench runs named where the sign-off run had not printed them yet.
+Figures from the sign-off run of `.ci/run` on a clean clone of revision 5194dbc (its lane bench at every corner, with the model stage inside it), and from the bench runs named beside the others, because that run had not reached them when these pages were written. Its verdict and wall time are not recorded here for the same reason.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -23,11 +23,11 @@ Figures from the sign-off run of `.ci/run` on a clean clone, revision 5194dbc (l
 | Far-pad eye height at ss | at least 300 mV | 463 mV (513 mV at tt, 550 mV at ff) | lane, sign-off run, schematic, front end not yet extracted |
 | Far-pad eye width at ss | at least 0.5 UI (stretch 0.6 UI) | 0.78 UI (0.84 UI at tt and ff) | lane, sign-off run, schematic |
 | Energy at tt | at most 40 pJ/bit | 20.0 pJ/bit (driver, termination, receiver, an eighth of the strobe path with rx_duty) | lane, sign-off run, tt, schematic |
-| Pull-up and pull-down impedance at 0.5 VDDQ on the codes the logic found | 30.6 to 37.4 ohm | 34.10 and 34.10 ohm at tt (codes 28, 26), 34.02 and 34.17 at ss (44, 54), 33.86 and 34.05 at ff (15, 12) | model bench, transistor driver at the model's codes; tt from the sign-off run's lane model stage, ss and ff from a signoff sim of the model bench |
-| Training time from reset | at most 40 us | 36.55 us at every corner (fixed schedule) | model on each corner's tables, sign-off run |
-| Open RZQ flag and its time | flag set, within 40 us | flag at 6.42 us at every corner | model, sign-off run |
+| Pull-up and pull-down impedance at 0.5 VDDQ on the codes the logic found | 30.6 to 37.4 ohm | 34.10 and 34.10 ohm at tt (codes 28, 26), 34.02 and 34.17 at ss (44, 54), 33.86 and 34.05 at ff (15, 12) | transistor driver at the model's codes, in the lane's model stage of the sign-off run (the model bench prints the same figures for the rows) |
+| Training time from reset | at most 40 us | 36.55 us at every corner (fixed schedule) | model on each corner's tables, the lane's model stage of the sign-off run |
+| Open RZQ flag and its time | flag set, within 40 us | flag at 6.42 us at every corner | model, the lane's model stage of the sign-off run |
 | Model eye height against transistors | within 20 % | 3.9 % at tt, 6.0 % at ss, 2.2 % at ff | lane against the model on the same 256 bits, sign-off run |
-| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 219 mV at tt (estimate, with 2 ps rms clock jitter, 6 mV slicer offset sigma and the pre-amplifier's noise) | model, sign-off run's tt tables |
+| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 219, 196 and 241 mV at tt, ss and ff (estimate, with 2 ps rms clock jitter, 6 mV slicer offset sigma and the pre-amplifier's noise) | model, the lane's model stage of the sign-off run |
 | Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % at tt | vref, signoff sim, tt, schematic |
 | Vref step, largest and smallest, over 20 mismatch samples | at most 12 mV, at least 1 mV | 10.35 mV, 9.96 mV at tt | vref, signoff sim, tt, schematic |
 | Resolve of +-40 mV at the pad | at most 250 ps | 145, 202 and 108 ps at tt, ss and ff; 198 to 220 ps over 30 mismatch samples at ss, no wrong decision | resolve, signoff sim, schematic |
