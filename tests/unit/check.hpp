@@ -50,6 +50,25 @@ void throws(Body body, const std::string &what)
     throw Failure{what + ": no error raised"};
 }
 
+struct Run {
+    int status = -1;
+    std::string output;
+};
+
+// standard output and exit status of a shell command
+inline Run run(const std::string &command)
+{
+    Run result;
+    FILE *pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.output += buffer;
+    result.status = pclose(pipe);
+    return result;
+}
+
 inline int run_all()
 {
     int passed = 0;

@@ -35,23 +35,9 @@ static std::string text_of(const std::vector<double> &pu, const std::vector<doub
     return out.str();
 }
 
-struct Run {
-    int status = -1;
-    std::string output;
-};
-
-static Run run_tool(const std::string &folder)
+static check::Run run_tool(const std::string &folder)
 {
-    Run run;
-    std::string command = "build/bin/legtable " + folder + " 2>/dev/null";
-    FILE *pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        run.output += buffer;
-    run.status = pclose(pipe);
-    return run;
+    return check::run("build/bin/legtable " + folder + " 2>/dev/null");
 }
 
 TEST(exact_target_on_a_code)

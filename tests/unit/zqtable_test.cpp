@@ -36,23 +36,9 @@ static std::string text_of(const std::vector<int> &pu, const std::vector<int> &p
     return out.str();
 }
 
-struct Run {
-    int status = -1;
-    std::string output;
-};
-
-static Run run_tool(const std::string &folder)
+static check::Run run_tool(const std::string &folder)
 {
-    Run run;
-    std::string command = "build/bin/zqtable " + folder + " 2>/dev/null";
-    FILE *pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        run.output += buffer;
-    run.status = pclose(pipe);
-    return run;
+    return check::run("build/bin/zqtable " + folder + " 2>/dev/null");
 }
 
 TEST(end_code_rule_on_a_clean_step)

@@ -1,20 +1,15 @@
 #include "wave.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <sstream>
 
 namespace tayra {
 
 Waves Waves::read(const std::string &path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw WaveError("cannot open " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse(text.str(), path);
+    return parse(read_text<WaveError>(path), path);
 }
 
 Waves Waves::parse(const std::string &text, const std::string &origin)
@@ -37,30 +32,21 @@ Waves Waves::parse(const std::string &text, const std::string &origin)
     }
     waves.columns_.assign(waves.names_.size(), {});
 
-    std::size_t number = 1;
+    std::size_t line_number = 1;
     while (std::getline(lines, line)) {
-        ++number;
-        if (line.find_first_not_of(" \t\r") == std::string::npos)
+        ++line_number;
+        if (blank(line))
             continue;
         std::istringstream row(line);
         for (std::size_t i = 0; i < waves.names_.size(); ++i) {
             std::string field;
             if (!(row >> field))
-                throw WaveError(origin + ":" + std::to_string(number) + ": short row");
-            std::size_t used = 0;
-            double value = 0;
-            try {
-                value = std::stod(field, &used);
-            } catch (const std::exception &) {
-                used = 0;
-            }
-            if (used != field.size() || !std::isfinite(value))
-                throw WaveError(origin + ":" + std::to_string(number) + ": bad number '" + field + "'");
-            waves.columns_[i].push_back(value);
+                throw WaveError(origin + ":" + std::to_string(line_number) + ": short row");
+            waves.columns_[i].push_back(number<WaveError>(field, origin + ":" + std::to_string(line_number)));
         }
         std::string extra;
         if (row >> extra)
-            throw WaveError(origin + ":" + std::to_string(number) + ": long row");
+            throw WaveError(origin + ":" + std::to_string(line_number) + ": long row");
     }
 
     const auto &t = waves.columns_[0];

@@ -2,46 +2,12 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
-#include <sstream>
+
+#include "../common/text.hpp"
 
 namespace tayra {
 
 namespace {
-
-std::string read_text(const std::string &path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw LegTableError("cannot open " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::vector<std::string> words(const std::string &line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> out;
-    std::string word;
-    while (in >> word)
-        out.push_back(word);
-    return out;
-}
-
-double number(const std::string &field, const std::string &where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(field, &used);
-    } catch (const std::exception &) {
-        used = 0;
-    }
-    if (used == 0 || used != field.size() || !std::isfinite(value))
-        throw LegTableError(where + ": bad number '" + field + "'");
-    return value;
-}
 
 int code_of(double value, const std::string &where)
 {
@@ -51,14 +17,9 @@ int code_of(double value, const std::string &where)
     return static_cast<int>(rounded);
 }
 
-bool blank(const std::string &line)
+void check_header(const TextTable &table, const std::vector<std::string> &want, const std::string &origin)
 {
-    return line.find_first_not_of(" \t\r") == std::string::npos;
-}
-
-void check_header(const std::string &line, const std::vector<std::string> &want, const std::string &origin)
-{
-    if (words(line) != want) {
+    if (table.header != want) {
         std::string names;
         for (const auto &name : want)
             names += " " + name;
@@ -90,31 +51,20 @@ LegPick finish(LegPick pick, const std::vector<double> &ohm, const char *side)
 
 LegTable parse_leg_table(const std::string &text, const std::string &origin)
 {
-    std::istringstream lines(text);
-    std::string line;
-    if (!std::getline(lines, line))
-        throw LegTableError(origin + ": empty");
-    check_header(line, {"code", "pu_ohm", "pd_ohm"}, origin);
+    auto rows = parse_text_table<LegTableError>(text, origin);
+    check_header(rows, {"code", "pu_ohm", "pd_ohm"}, origin);
 
     LegTable table;
     table.pu_ohm.assign(leg_codes, 0.0);
     table.pd_ohm.assign(leg_codes, 0.0);
     std::vector<bool> seen(leg_codes, false);
-    std::size_t number_of_line = 1;
-    while (std::getline(lines, line)) {
-        ++number_of_line;
-        if (blank(line))
-            continue;
-        std::string where = origin + ":" + std::to_string(number_of_line);
-        auto fields = words(line);
-        if (fields.size() != 3)
-            throw LegTableError(where + ": expected three columns");
-        int code = code_of(number(fields[0], where), where);
+    for (const auto &row : rows.rows) {
+        int code = code_of(number<LegTableError>(row.fields[0], row.where), row.where);
         if (seen[code])
-            throw LegTableError(where + ": code " + std::to_string(code) + " appears twice");
+            throw LegTableError(row.where + ": code " + std::to_string(code) + " appears twice");
         seen[code] = true;
-        table.pu_ohm[code] = number(fields[1], where);
-        table.pd_ohm[code] = number(fields[2], where);
+        table.pu_ohm[code] = number<LegTableError>(row.fields[1], row.where);
+        table.pd_ohm[code] = number<LegTableError>(row.fields[2], row.where);
     }
     if (std::find(seen.begin(), seen.end(), false) != seen.end())
         throw LegTableError(origin + ": not every code from 0 to 63 is present");
@@ -125,41 +75,27 @@ LegTable parse_leg_table(const std::string &text, const std::string &origin)
 
 LegTable read_leg_table(const std::string &path)
 {
-    return parse_leg_table(read_text(path), path);
+    return parse_leg_table(read_text<LegTableError>(path), path);
 }
 
 DriverCodes parse_driver_codes(const std::string &text, const std::string &origin)
 {
-    std::istringstream lines(text);
-    std::string line;
-    if (!std::getline(lines, line))
-        throw LegTableError(origin + ": empty");
-    check_header(line, {"drv_code", "pu_code", "pd_code"}, origin);
+    auto rows = parse_text_table<LegTableError>(text, origin);
+    check_header(rows, {"drv_code", "pu_code", "pd_code"}, origin);
+    if (rows.rows.size() != 1)
+        throw LegTableError(origin + ": expected exactly one row");
 
     DriverCodes codes;
-    int rows = 0;
-    std::size_t number_of_line = 1;
-    while (std::getline(lines, line)) {
-        ++number_of_line;
-        if (blank(line))
-            continue;
-        std::string where = origin + ":" + std::to_string(number_of_line);
-        auto fields = words(line);
-        if (fields.size() != 3)
-            throw LegTableError(where + ": expected three columns");
-        number(fields[0], where);
-        codes.pu_code = code_of(number(fields[1], where), where);
-        codes.pd_code = code_of(number(fields[2], where), where);
-        ++rows;
-    }
-    if (rows != 1)
-        throw LegTableError(origin + ": expected exactly one row");
+    const auto &row = rows.rows.front();
+    number<LegTableError>(row.fields[0], row.where);
+    codes.pu_code = code_of(number<LegTableError>(row.fields[1], row.where), row.where);
+    codes.pd_code = code_of(number<LegTableError>(row.fields[2], row.where), row.where);
     return codes;
 }
 
 DriverCodes read_driver_codes(const std::string &path)
 {
-    return parse_driver_codes(read_text(path), path);
+    return parse_driver_codes(read_text<LegTableError>(path), path);
 }
 
 LegPick pick_stronger(const std::vector<double> &ohm, double target)

@@ -2,9 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <sstream>
 
+#include "../common/text.hpp"
 #include "../common/wave.hpp"
 
 namespace pulsecheck {
@@ -17,16 +17,6 @@ using complex = std::complex<double>;
 
 // uniform-grid tolerance as a share of the frequency, because wrdata keeps nine digits
 const double grid_tolerance = 1e-6;
-
-std::string read_text(const std::string &path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw CheckError("cannot open " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // integrals over one unit of u of exp(-j theta u) and of u exp(-j theta u)
 void segment_weights(double theta, complex &flat, complex &ramp)
@@ -47,7 +37,7 @@ void segment_weights(double theta, complex &flat, complex &ramp)
 
 Spectrum read_spectrum(const std::string &path)
 {
-    std::string text = read_text(path);
+    std::string text = tayra::read_text<CheckError>(path);
 
     // wave.hpp takes a time scale only, so the frequency scale is renamed before parsing
     std::size_t start = text.find_first_not_of(" \t");

@@ -1,26 +1,16 @@
 #include "taps.hpp"
 
 #include <cmath>
-#include <fstream>
 #include <functional>
 #include <iomanip>
 #include <map>
 #include <sstream>
 
+#include "../common/text.hpp"
+
 namespace tayra {
 
 namespace {
-
-bool to_number(const std::string &field, double &value)
-{
-    std::size_t used = 0;
-    try {
-        value = std::stod(field, &used);
-    } catch (const std::exception &) {
-        return false;
-    }
-    return used == field.size() && std::isfinite(value);
-}
 
 std::string where(const std::string &origin, std::size_t line)
 {
@@ -93,12 +83,7 @@ std::vector<Tap> parse_taps(const std::string &text, const std::string &origin)
 
 std::vector<Tap> read_taps(const std::string &path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw TapError("cannot open " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse_taps(text.str(), path);
+    return parse_taps(read_text<TapError>(path), path);
 }
 
 LadderFigures ladder_figures(const std::vector<Tap> &taps)

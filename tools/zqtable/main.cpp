@@ -1,7 +1,7 @@
 #include "zqtable.hpp"
+#include "../common/text.hpp"
 
 #include <cstdio>
-#include <cstdlib>
 #include <string>
 
 using namespace tayra;
@@ -9,11 +9,7 @@ using namespace tayra;
 int main(int argc, char **argv)
 {
     std::string folder;
-    if (argc == 2) {
-        folder = argv[1];
-    } else if (argc == 1 && std::getenv("SIGNOFF_DIR")) {
-        folder = std::getenv("SIGNOFF_DIR");
-    } else {
+    if (!folder_argument(argc, argv, folder)) {
         std::fprintf(stderr, "usage: zqtable [RUN_FOLDER], or set SIGNOFF_DIR\n");
         return 2;
     }
