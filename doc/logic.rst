@@ -6,7 +6,7 @@ tayra_logic is the digital side of one die. It calibrates the ZQ legs, trains th
 Clocks and reset
 ----------------
 
-clk100 and clk200 come from one source with their rising edges aligned, so every path between them is synchronous and the paths from clk100 to clk200 and back have half a clk100 period. des_clk has the frequency of clk200 but the phase of the received strobe, and it is treated as asynchronous. rst_n is asserted asynchronously and released through a two-flop synchroniser in each of the three clock domains. The paths from the des_clk domain into clk200 (the Gray write pointer into its synchroniser, and the FIFO entries into the read register) have no clock relation, so the flow must bound them by a maximum delay of one clk200 period rather than time them as clocked paths. zq_cmp and duty_hi pass through two flip-flops on clk100.
+clk100 and clk200 come from one source with their rising edges aligned, so every path between them is synchronous and the paths from clk100 to clk200 and back have half a clk100 period. des_clk has the frequency of clk200 but the phase of the received strobe, and it is treated as asynchronous. rst_n is asserted asynchronously and released through a two-flop synchroniser in each of the three clock domains. The training sequencer and the ZQ loop have a fourth synchroniser on clk100, which the restart bit also drives, so a restart puts them in their reset state and nothing else. restart comes from a flip-flop, so it cannot glitch the reset. The paths from the des_clk domain into clk200 (the Gray write pointer into its synchroniser, and the FIFO entries into the read register) have no clock relation, so the flow must bound them by a maximum delay of one clk200 period rather than time them as clocked paths. zq_cmp and duty_hi pass through two flip-flops on clk100.
 
 Ports
 -----
@@ -46,10 +46,10 @@ Ports
      - byte from the deserialiser, with des_data[0] the first bit received
    * - des_clk
      - in
-     - the received strobe divided by four, which clocks des_data into the receive FIFO
+     - the received strobe divided by four, which clocks des_data into the receive FIFO. des_data must be stable from 1 UI before its rising edge until 1 UI before the next.
    * - mode[1:0]
      - out
-     - 2'b00 off, 2'b01 drive, 2'b10 odt. The strobe runs while mode is drive.
+     - 2'b00 off, 2'b01 drive, 2'b10 odt. The strobe runs while mode is drive, which includes the postamble byte of every burst.
    * - leg_en[6:0]
      - out
      - leg enables of tx_drv, from the CONTROL register
@@ -108,7 +108,7 @@ Training starts when reset is released or when the restart bit is written, and e
      - odt, word-boundary search
      - 10
 
-The last four steps form one direction slot. In the first slot the die with role 0 sends, and in the second it receives. After the second gap both dies raise train_done and hold odt, unless the send bit of CONTROL is set, in which case the die drives and sends tx_word. The strobe must not run from both dies at once, so at most one die may have the send bit set.
+The last four steps form one direction slot. In the first slot the die with role 0 sends, and in the second it receives. After the second gap both dies raise train_done and hold odt, unless the send bit of CONTROL is set, in which case the die drives and sends tx_word. The strobe must not run from both dies at once, so at most one die may have the send bit set. A die that ends a burst holds odt for at least four clk100 cycles before it starts the next, so a send bit cleared and set again within that time delays the next burst and the words offered meanwhile are not sent.
 
 The architecture's 34.4 us leaves out the 200 ns long settle of each Vref search, the marker and the gap, and counts 400 ns a strobe step where the logic takes 480 ns. The sequence does not depend on the corner, so the 36.56 us holds at every corner.
 
@@ -151,21 +151,23 @@ Both dies leave ZQ calibration together, because each ZQ phase lasts exactly 64 
 Transmit path
 -------------
 
-The sequencer registers the word to send and the mode on clk100. The transmit gearbox takes both on the clk200 edge in the middle of the clk100 cycle, puts the low byte on ser_data, and puts the high byte out on the next clk200 edge. mode changes on the same edge as the low byte of a word, so the strobe starts and stops only on a 16-bit word boundary. While a die does not drive, ser_data holds 8'hFF.
+The sequencer registers the word to send and the mode on clk100. The transmit gearbox takes both on the clk200 edge in the middle of the clk100 cycle, puts the low byte on ser_data, and puts the high byte out on the next clk200 edge. mode changes on the same edge as the low byte of a word, so a burst starts on a 16-bit word boundary. When the mode leaves drive, the gearbox sends one more byte of ones in drive (the postamble) and changes the mode with the byte after it, so every burst is a whole number of words and one byte long. The postamble's eight strobe edges clock the last data byte out of the receiving deserialiser. While a die does not drive, ser_data holds 8'hFF.
 
 Receive crossing
 ----------------
 
-des_data is written into a four-entry FIFO on des_clk and read on clk200 after a two-flop synchronised write pointer. The strobe postamble gives the edge that writes the last byte. The gearbox reads only from this FIFO, never des_data directly.
+des_data is written into a four-entry FIFO on des_clk and read on clk200 after a two-flop synchronised write pointer. The gearbox reads only from this FIFO, never des_data directly.
 
-The write pointer is kept in Gray code, so only one bit of it changes at each des_clk edge. Both clocks share one source, so the writer never runs more than three entries ahead of the reader, and the FIFO keeps no full flag. The reader takes one byte a clk200 cycle while the synchronised pointer differs from its own. The receive gearbox keeps the last three bytes and the new one, and after every second byte passes these 32 bits to clk100, where the word at the current boundary is cut out of them. Byte pairs are at least 10 ns apart, so clk100 takes each pair exactly once.
+The write pointer is kept in Gray code, so only one bit of it changes at each des_clk edge. Both clocks share one source, so the writer never runs more than three entries ahead of the reader, and the FIFO keeps no full flag. The reader takes one byte a clk200 cycle while the synchronised pointer differs from its own.
+
+The receive gearbox counts the bytes of each burst from its first, which is the first byte after four clk200 cycles without one. Within a burst a byte arrives every clk200 cycle, with at most one cycle missed where des_clk lands on a clk200 edge, so the count restarts only between bursts. At every byte after the first, the new byte and the two before it (24 bits) are passed to clk100, those at odd bytes and those at even bytes on separate paths. Each path carries a word at most every 10 ns, so clk100 takes each exactly once. The word at the current boundary is cut out of the path that the boundary selects, and a word that would reach back into the previous burst is dropped.
 
 Word boundary
 -------------
 
-The transmitter starts and stops the strobe only on a 16-bit word boundary. After Vref training, each direction sends the marker word 16'hA5C3 for 32 words. The receiver shifts its bit boundary (0 to 7) and its byte order until the marker is received twice in a row, and raises rx_valid only after that. A marker that is never found sets train_fail.
+Every burst starts on a word boundary and is a whole number of words and one postamble byte long, so the word boundary holds the same place in every burst's bytes whatever the deserialiser's byte framing. After Vref training, each direction sends the marker word 16'hA5C3 for 32 words. The receiver shifts its boundary until the marker is received twice in a row, and raises rx_valid only after that. A marker that is never found sets train_fail.
 
-The boundary is one of 16 cuts of the 32 bits, so one shift covers a bit and, past 7, the byte order. A word that does not match moves the cut by one, and the next word is taken at the new cut. Sixteen cuts and two matches fit in the 32 marker words, and the search goes on through the gap to take the words still in the receive path. The received stream must carry every bit once and in order across bursts. If the deserialiser keeps the last byte of a burst until the strobe runs again, as the link model does, the last word of the burst reaches rx_word only when the next burst starts, and after training that word is the last marker word (see the notes on the logic).
+The boundary is held as shift (0 to 15). For shifts 0 to 7 a word ends in an odd byte of the burst and for 8 to 15 in an even byte, and shift[2:0] is the number of bits of that byte that belong to the next word. A word that does not match moves the shift by one, and the next word is taken at the new shift. Sixteen shifts and two matches fit in the 32 marker words, and the search goes on through the gap to take the words still in the receive path. Because the postamble's edges take the last byte of a burst through the deserialiser, the last word of every burst reaches rx_word with the rest, and the bits of the postamble itself never form a word.
 
 Registers
 ---------
@@ -198,7 +200,7 @@ The registers are on APB at clk100, 32 bits wide and word aligned. An unmapped o
    * - 0x10
      - WINDOW
      - read
-     - [5:0] lowest and [13:8] highest passing code of the last Vref search on this die (0 when empty), [19:16] word-boundary cut
+     - [5:0] lowest and [13:8] highest passing code of the last Vref search on this die (0 when empty), [19:16] word-boundary shift
    * - 0x14
      - TRAIN_TIME
      - read
@@ -211,11 +213,13 @@ Verification
 
 Three checks run from ``bash tb/logic.sh``, which is the sign-off bench logic (make rules in tb/logic.mk, products in build/logic/).
 
-Synthesis. Yosys reads the RTL with read_slang, runs ``synth -top tayra_logic``, and fails on any latch or on a problem reported by ``check``. read_slang reports no warning. The one other message, ABC's "the network is combinational", comes from a cone that holds no flip-flop and does not affect the result. The design maps to 415 flip-flops and about 1,730 gates.
+Synthesis. Yosys reads the RTL with read_slang, runs ``synth -top tayra_logic``, and fails on any latch or on a problem reported by ``check``. read_slang reports no warning. The one other message, ABC's "the network is combinational", comes from a cone that holds no flip-flop and does not affect the result. The design maps to 457 flip-flops and about 1,610 gates.
 
 Reset test. tb/reset_tb.sv runs in Icarus (``iverilog -g2012``, which compiles the RTL without a message) through tb/reset.sh. Every output is sampled during reset, 200 ns after release and during an APB read, with des_clk idle, and an output counts as unknown when any of its bits is X or Z at any sample. A compile or run failure ends the script with a non-zero status and no figure.
 
-Testbench. tb/logic_tb.cpp is a Verilator testbench around two instances of the logic. Most cases close the loops through the link model (model/) and corner tables, and the others use an ideal link of the testbench's own, in which each die receives cleanly inside a stated Vref window, reads 1 below it and 0 above it, and its comparators trip at stated codes. The corner tables are written by tests/cases/logic/corners.py. They are stand-ins with round numbers, not simulation results, because the characterisation benches have not yet written real ones. A case that cannot run counts as a failure, and the testbench then exits non-zero.
+Testbench. tb/logic_tb.cpp is a Verilator testbench around two instances of the logic. Most cases close the loops through the link model (model/) and corner tables, and the others use an ideal link of the testbench's own, in which each die receives cleanly inside a stated Vref window, reads 1 below it and 0 above it, and its comparators trip at stated codes. The cases on the link model use the tables that the model bench measured at tt, ss and ff on the schematic, kept in tests/cases/logic/measured/. The four cases that need a Vref window or a strobe balance at or beyond an end of a ladder, which no circuit gives, use stand-in tables with round numbers written by tests/cases/logic/corners.py. A case that cannot run counts as a failure, and the testbench then exits non-zero.
+
+A streamed word passes when the words that the sending die serialised in its burst, read from ser_data while it drives, arrive at rx_word once, in order and with nothing before, between or after them, within the 20 cycles after the send bit is cleared. The burst must also be a whole number of words and one postamble byte of ones.
 
 .. list-table::
    :header-rows: 1
@@ -224,60 +228,58 @@ Testbench. tb/logic_tb.cpp is a Verilator testbench around two instances of the 
      - Link
      - Pass condition
    * - normal tt, ss, ff
-     - model
-     - Die A (role 0) drives first, and the dies never drive together. Neither die raises a flag. The ZQ codes equal the tables' end codes and the strobe code is within one of the balance. Vref is at the centre of its window, and each window edge is within two codes of a sweep of 768 bits a code judged by the model's own bit count. Training takes under 40 us and equals TRAIN_TIME. Words stream both ways once, in order and with no bit error.
+     - model, measured
+     - Die A (role 0) drives first, and the dies never drive together. Neither die raises a flag. The ZQ codes equal the tables' end codes and the strobe code is within one of the balance. Vref is at the centre of its window, and each window edge is within two codes of a sweep of 768 bits a code judged by the model's own bit count. Training takes under 40 us and equals TRAIN_TIME. 64 words stream each way as above with no bit error.
    * - two dies, model, unequal windows
-     - model
+     - model, measured
      - die A's data launched 150 ps late against its strobe, so the two windows differ: the conditions of the normal case, each die on its own window
    * - rzq open
-     - model
+     - model, measured
      - zq_pu_timeout set within 40 us, pull-up at the mid code, pull-down calibrated against it, training done on both dies
    * - zq end code 12/50, 50/12
      - ideal
      - With the comparator reading 1 below a threshold code, the pull-up ends on the threshold and the pull-down one below it, for thresholds below and above the mid code on both dies. zq_clk rises exactly 128 times, every 100 ns, is high for 20 ns, and the codes and zq_sel_pd hold for 60 ns before each rise and while it is high.
    * - vref window top, bottom
-     - model
+     - model, stand-in
      - window reaches code 63 (or 0), code inside it, no flag, training under 40 us
    * - dead strobe
-     - model
+     - model, measured
      - strobe code 63, vref_empty, mid code and train_fail on the receiving die, the other direction trains normally
    * - constant line 0, 1
-     - model
+     - model, measured
      - vref_empty and the mid code on the receiving die
    * - late transmitter
-     - model
+     - model, measured
      - die A released 1, 4 and 12 us late: each die ends with vref_empty or a window inside that of a normal run
    * - prbs check at 127 phases
      - ideal
      - flight stepped over 127 UI, and every run finds exactly the ideal window
    * - fifo des_clk phases
      - ideal
-     - des_clk rising at each of the 8 UI of the clk200 period, before and after a clock edge of the same instant: words streamed once and in order, none taking more than six clk100 cycles from tx_word to rx_valid
+     - des_clk rising at each of the 8 UI of the clk200 period, before and after a clock edge of the same instant: 48 words streamed as above, none taking more than six clk100 cycles from tx_word to rx_valid
    * - fifo corner delays and dividers
-     - model
-     - each corner's delays with each of the four divider phases: clean training, and words streamed both ways with the same latency bound
+     - model, measured
+     - each corner's delays with each of the four divider phases, which put the deserialiser's byte boundary 0, 2, 4 or 6 bits off the word: clean training, and 48 words streamed each way with the same latency bound
    * - strobe bit offsets and marker
      - ideal
-     - deserialiser framing 0 to 7 and both byte orders: boundary found, words streamed once and in order
+     - deserialiser framing 0 to 7 and both byte orders: boundary found, 48 words streamed as above
    * - model strobe offsets
-     - model
+     - model, measured
      - die A's launch delayed by 0 to 7 UI: same condition
    * - two dies, unequal windows
      - ideal
      - windows 30 to 61 and 5 to 27: role 0 sends first, each die ends at the centre of its own window, no UI with both dies driving
    * - strobe threshold dqs_low, dqs_high
-     - model
+     - model, stand-in
      - strobe balance beyond either end of the ladder: the search ends at 0 (or 63) on both dies and training completes
    * - registers
      - ideal
      - codes read back, leg_en written and read, pslverr on an unmapped, unaligned and read-only access, an override reaching its pin and released, a restart that trains again to the same codes
 
-A streamed word may be preceded by one held-over marker word, as described under the word boundary.
-
 Results
 -------
 
-These come from ``bash tb/logic.sh`` (RTL, on the testbench's own corner tables, link model with its default noise and seed).
+These come from ``bash tb/logic.sh`` (RTL, link model with its default noise and seed, the measured tables of tests/cases/logic/measured/ from the model bench on the schematic at tt, ss and ff, and the stand-in tables for the four end cases).
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +296,29 @@ These come from ``bash tb/logic.sh`` (RTL, on the testbench's own corner tables,
      - 36.56 us
    * - RZQ open, reset to zq_pu_timeout
      - 6.43 us
+
+The normal cases print these codes and windows. Die A's window is the one that die A found when receiving, and the sweep is the testbench's own of 768 bits a code. Each case streamed 66 words each way with no bit error in 2,128 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pu_code, pd_code
+     - dqs_vref_code (table's balance)
+     - die A window, Vref, sweep
+     - die B window, Vref, sweep
+   * - tt
+     - 28, 26
+     - 40 (41)
+     - 13 to 61, 37, 13 to 60
+     - 14 to 61, 37, 14 to 60
+   * - ss
+     - 44, 54
+     - 47 (47)
+     - 14 to 60, 37, 14 to 58
+     - 16 to 60, 38, 15 to 59
+   * - ff
+     - 15, 12
+     - 34 (34)
+     - 13 to 62, 37, 13 to 61
+     - 14 to 62, 38, 14 to 61

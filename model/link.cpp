@@ -34,6 +34,7 @@ struct Die {
     std::deque<Edge> edges;
     std::uint8_t history = 0;
     int divider = 0;
+    double last_clock = 0;
     bool last_zq_clk = false;
     bool last_duty_clk = false;
     double offset_mv[lanes][2] = {};
@@ -105,17 +106,22 @@ struct Link::State {
                 break;
             rx.edges.pop_front();
 
-            // clk_e divided by four, des_data set half a des_clk period before the edge that takes it
+            // The byte loads on clk_e and des_clk, clk_o divided by four, rises one UI later, so the
+            // postamble's edges take a burst's last byte. The divider restarts with each burst.
             if (edge.even) {
+                if (clock - rx.last_clock > 1.5 * ui_ps)
+                    rx.divider = 0;
                 rx.divider = (rx.divider + 1) & 3;
-                bool des_clk = ((rx.divider + hooks.divider_phase[index]) & 3) < 2;
+                if (((rx.divider + hooks.divider_phase[index]) & 3) == 2)
+                    rx.ports.des_data = rx.history;
+            } else {
+                bool des_clk = ((rx.divider + hooks.divider_phase[index]) & 3) >= 2;
                 if (des_clk != rx.ports.des_clk) {
-                    if (!des_clk)
-                        rx.ports.des_data = rx.history;
                     rx.ports.des_clk = des_clk;
                     rx.logic->eval(rx.ports);
                 }
             }
+            rx.last_clock = clock;
 
             double sample = clock + corner.aperture_ps - corner.data_delay_ps;
             double vref = rx.vref_v;
@@ -169,6 +175,7 @@ Link::Link(const Corner &corner, std::unique_ptr<Logic> die_a, std::unique_ptr<L
     for (int index = 0; index < 2; ++index) {
         Die &die = state_->dies[index];
         die.ports.role = index == 1;
+        die.ports.des_clk = (hooks.divider_phase[index] & 3) >= 2;
         for (auto &lane : die.offset_mv) {
             lane[0] = state_->gauss(state_->noise.slicer_offset_mv);
             lane[1] = state_->gauss(state_->noise.slicer_offset_mv);

@@ -21,11 +21,15 @@ module tayra_logic (
   output logic train_done, train_fail, zq_pu_timeout, zq_pd_timeout, vref_empty
 );
 
-  logic rst100_n, rst200_n, des_rst_n;
+  logic rst100_n, rst200_n, des_rst_n, train_rst_n, restart;
 
   tayra_reset_sync reset100 (.clk(clk100), .rst_n(rst_n), .rst_sync_n(rst100_n));
   tayra_reset_sync reset200 (.clk(clk200), .rst_n(rst_n), .rst_sync_n(rst200_n));
   tayra_reset_sync reset_des (.clk(des_clk), .rst_n(rst_n), .rst_sync_n(des_rst_n));
+
+  // A restart resets training and ZQ calibration through their own synchroniser, so they share
+  // one reset state. restart comes from a flip-flop and cannot glitch.
+  tayra_reset_sync reset_train (.clk(clk100), .rst_n(rst_n && !restart), .rst_sync_n(train_rst_n));
 
   // comparator inputs
   logic zq_cmp_sync, duty_hi_sync;
@@ -34,7 +38,7 @@ module tayra_logic (
   tayra_sync duty_sync_flops (.clk(clk100), .rst_n(rst100_n), .d(duty_hi), .q(duty_hi_sync));
 
   // registers
-  logic restart, send;
+  logic send;
   logic [31:0] status, codes, window, train_time;
   logic [6:0] pu_override, pd_override, vref_override, dqs_override;
   logic [5:0] zq_pu_code, zq_pd_code, trained_vref_code, trained_dqs_vref_code;
@@ -61,7 +65,7 @@ module tayra_logic (
   logic zq_start, zq_done, zq_phase_pd;
 
   tayra_zq zq (
-    .clk(clk100), .rst_n(rst100_n), .start(zq_start), .cmp(zq_cmp_sync),
+    .clk(clk100), .rst_n(train_rst_n), .start(zq_start), .cmp(zq_cmp_sync),
     .pu_code(zq_pu_code), .pd_code(zq_pd_code), .sel_pd(zq_phase_pd), .zq_clk,
     .pu_timeout(zq_pu_timeout), .pd_timeout(zq_pd_timeout), .done(zq_done)
   );
@@ -85,7 +89,7 @@ module tayra_logic (
   // receive path
   logic [7:0] byte_data;
   logic byte_valid, rx_new;
-  logic [31:0] rx_snapshot;
+  logic [23:0] rx_snapshot;
   logic [15:0] rx_data;
 
   tayra_rx_fifo fifo (
@@ -93,7 +97,7 @@ module tayra_logic (
   );
 
   tayra_gearbox_rx gearbox_rx (
-    .clk100, .clk200, .rst100_n, .rst200_n, .byte_data, .byte_valid,
+    .clk100, .clk200, .rst100_n, .rst200_n, .byte_data, .byte_valid, .shift,
     .snapshot(rx_snapshot), .snapshot_new(rx_new)
   );
 
@@ -111,7 +115,7 @@ module tayra_logic (
   logic [1:0] tx_mode;
 
   tayra_train train (
-    .clk(clk100), .rst_n(rst100_n), .role, .restart,
+    .clk(clk100), .rst_n(train_rst_n), .role,
     .zq_done, .zq_start, .duty_hi(duty_hi_sync), .duty_clk,
     .rx_snapshot, .rx_new, .rx_data,
     .send, .tx_word, .tx_data, .tx_mode,

@@ -1,10 +1,10 @@
 module tayra_train (
-  input  logic clk, rst_n, role, restart,
+  input  logic clk, rst_n, role,
   input  logic zq_done,
   output logic zq_start,
   input  logic duty_hi,
   output logic duty_clk,
-  input  logic [31:0] rx_snapshot,
+  input  logic [23:0] rx_snapshot,
   input  logic rx_new,
   output logic [15:0] rx_data,
   input  logic send,
@@ -50,9 +50,9 @@ module tayra_train (
   assign receiving = direction ^ role;
   assign state_code = state;
 
-  // received word at the current boundary
+  // received word at the current boundary; shift[3] picks the byte that ends a word
   logic [4:0] cut;
-  assign cut = 5'd16 - {1'b0, shift};
+  assign cut = 5'd8 - {2'b00, shift[2:0]};
   assign rx_data = rx_snapshot[cut +: 16];
 
   // PRBS7 generator and checker
@@ -69,6 +69,15 @@ module tayra_train (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) check_history <= 7'h0;
     else if (rx_new) check_history <= next_history;
+
+  // A die that ends a burst holds odt for four cycles before its next, so the receiving gearbox
+  // sees the gap and counts the next burst's bytes from its first.
+  logic [1:0] quiet;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) quiet <= 2'd0;
+    else if (tx_mode == MODE_DRIVE) quiet <= 2'd0;
+    else if (quiet != 2'd3) quiet <= quiet + 2'd1;
 
   // transmit word and mode
   always_ff @(posedge clk or negedge rst_n)
@@ -88,7 +97,7 @@ module tayra_train (
           tx_data <= MARKER;
           tx_mode <= MODE_DRIVE;
         end
-        DONE: if (send) begin
+        DONE: if (send && (tx_mode == MODE_DRIVE || quiet == 2'd3)) begin
           tx_data <= tx_word;
           tx_mode <= MODE_DRIVE;
         end
@@ -205,23 +214,6 @@ module tayra_train (
       lock_clean <= 1'b0;
       check_error <= 1'b0;
       ones <= 8'd0;
-    end else if (restart) begin
-      state <= ZQ;
-      direction <= 1'b0;
-      tick <= 6'd0;
-      step <= 5'd0;
-      zq_start <= 1'b1;
-      vref_code <= MID_CODE;
-      dqs_vref_code <= MID_CODE;
-      window_low <= 6'd0;
-      window_high <= 6'd0;
-      shift <= 4'd0;
-      aligned <= 1'b0;
-      marker_seen <= 1'b0;
-      train_done <= 1'b0;
-      train_fail <= 1'b0;
-      vref_empty <= 1'b0;
-      train_cycles <= 16'd0;
     end else begin
       zq_start <= 1'b0;
       if (!train_done) train_cycles <= train_cycles + 16'd1;

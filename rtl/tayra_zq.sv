@@ -57,22 +57,8 @@ module tayra_zq (
       pu_timeout <= 1'b0;
       pd_timeout <= 1'b0;
       done <= 1'b0;
-    end else if (start) begin
-      running <= 1'b1;
-      sel_pd <= 1'b0;
-      zq_clk <= 1'b0;
-      tick <= 4'd0;
-      count <= 6'd0;
-      pu_code <= MID_CODE;
-      pd_code <= MID_CODE;
-      previous_code <= MID_CODE;
-      last_decision <= 1'b0;
-      sign_changes <= 2'd0;
-      settled <= 1'b0;
-      pu_timeout <= 1'b0;
-      pd_timeout <= 1'b0;
-      done <= 1'b0;
-    end else if (!running) zq_clk <= 1'b0;
+    end else if (start) running <= 1'b1;
+    else if (!running) zq_clk <= 1'b0;
     else begin
       zq_clk <= tick == 4'd6 || tick == 4'd7;
       tick <= tick == LAST_TICK ? 4'd0 : tick + 4'd1;

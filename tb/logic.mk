@@ -3,6 +3,7 @@ LOGIC_BUILD := $(BUILD)/logic
 LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_MODEL := $(filter-out model/main.cpp,$(sort $(wildcard model/*.cpp)))
 LOGIC_CORNERS := $(LOGIC_BUILD)/corners
+LOGIC_JOBS ?= 4
 
 .PHONY: logic logic_synth logic_reset logic_tb logic_corners
 
@@ -19,15 +20,15 @@ $(LOGIC_BUILD)/synth.json: $(LOGIC_RTL)
 logic_reset:
 	bash tb/reset.sh
 
-logic_corners: $(LOGIC_CORNERS)/tt/figures.txt
+logic_corners: $(LOGIC_CORNERS)/window_top/figures.txt
 
-$(LOGIC_CORNERS)/tt/figures.txt: tests/cases/logic/corners.py
+$(LOGIC_CORNERS)/window_top/figures.txt: tests/cases/logic/corners.py
 	python3 tests/cases/logic/corners.py $(LOGIC_CORNERS)
 
 logic_tb: $(LOGIC_BUILD)/obj/logic_tb logic_corners
 
 $(LOGIC_BUILD)/obj/logic_tb: $(LOGIC_RTL) tb/logic_tb.cpp $(LOGIC_MODEL) $(wildcard model/*.hpp)
 	@mkdir -p $(@D)
-	verilator --cc --exe --build -j 4 -Wall --top-module tayra_logic -Mdir $(LOGIC_BUILD)/obj -o logic_tb \
+	verilator --cc --exe --build -j $(LOGIC_JOBS) -Wall --top-module tayra_logic -Mdir $(LOGIC_BUILD)/obj -o logic_tb \
 		-CFLAGS "-std=c++17 -O2 -I$(abspath model)" $(abspath $(LOGIC_RTL) tb/logic_tb.cpp $(LOGIC_MODEL)) \
 		> $(LOGIC_BUILD)/verilator.log 2>&1 || { cat $(LOGIC_BUILD)/verilator.log; exit 1; }

@@ -28,7 +28,6 @@ constexpr std::uint32_t control_send = 1u << 1;
 constexpr std::uint32_t control_all_legs = 0x7fu << 8;
 
 constexpr int mid_code = 32;
-constexpr std::uint16_t marker_word = 0xa5c3;
 constexpr int training_cycles_limit = 4000;
 constexpr long long latency_limit_cycles = 6;
 constexpr double training_limit_us = 40.0;
@@ -97,14 +96,29 @@ public:
     void stream(int index, bool on) { streaming_[index] = on; }
     std::vector<std::uint16_t> &received(int index) { return received_[index]; }
 
+    // bytes that each serialiser loaded while its die drove, one list a burst
+    std::vector<std::vector<std::uint8_t>> &bursts(int index) { return bursts_[index]; }
+
     // longest time in clk100 cycles from the edge that takes a streamed word to the one that raises rx_valid
     long long latency() const { return latency_; }
 
 protected:
     virtual void advance() = 0;
 
+    void serialised(int index, const LogicPorts &p)
+    {
+        bool driving = p.mode == mode_drive;
+        if (driving && !driving_[index])
+            bursts_[index].emplace_back();
+        if (driving)
+            bursts_[index].back().push_back(p.ser_data);
+        driving_[index] = driving;
+    }
+
 private:
     long long cycles_ = 0;
+    std::vector<std::vector<std::uint8_t>> bursts_[2];
+    bool driving_[2] = {false, false};
     bool streaming_[2] = {false, false};
     long long stream_index_[2] = {0, 0};
     std::vector<std::uint16_t> received_[2];
@@ -161,11 +175,18 @@ public:
     Link &link() { return link_; }
 
 protected:
+    // the link loads each serialiser at the step after a rising clk200, with the ports that edge left
     void advance() override
     {
         for (int i = 0; i < 4; ++i) {
             link_.step();
             contention_ += link_.die(0).mode == mode_drive && link_.die(1).mode == mode_drive;
+            for (int index = 0; index < 2; ++index) {
+                const LogicPorts &p = link_.die(index);
+                if (p.clk200 && !clk200_[index])
+                    serialised(index, p);
+                clk200_[index] = p.clk200;
+            }
         }
     }
 
@@ -175,6 +196,7 @@ public:
 private:
     Link link_;
     long long contention_ = 0;
+    bool clk200_[2] = {false, false};
 };
 
 // The same two dies on an ideal link of the testbench's own: each die slices its line cleanly
@@ -241,6 +263,7 @@ private:
         // serialisers load the byte present before the clk200 edge
         if (u % 8 == 0) {
             for (int index = 0; index < 2; ++index) {
+                serialised(index, ports_[index]);
                 if (ports_[index].mode != mode_drive)
                     continue;
                 for (int k = 0; k < 8; ++k) {
@@ -438,7 +461,8 @@ Training train(Bench &bench, int release_a = 4, int release_b = 4)
     return t;
 }
 
-// die tx streams words to die rx after training; every word must arrive once and in order
+// die tx streams words to die rx after training; the words it serialised must reach rx_word once, in
+// order and with nothing else, and its burst must end with one postamble byte
 struct Stream {
     bool pass = false;
     std::size_t received = 0;
@@ -449,7 +473,9 @@ Stream stream_words(Bench &bench, int tx, int rx, int words)
 {
     Stream result;
     std::vector<std::uint16_t> &got = bench.received(rx);
+    auto &bursts = bench.bursts(tx);
     got.clear();
+    bursts.clear();
     bench.stream(tx, true);
     apb_write(bench, tx, reg_control, control_send | control_all_legs);
     for (int i = 0; i < words; ++i)
@@ -459,23 +485,25 @@ Stream stream_words(Bench &bench, int tx, int rx, int words)
     for (int i = 0; i < 20; ++i)
         bench.cycle();
 
-    // one word may be held over from the previous burst, whose last word was the marker
-    result.received = got.size();
-    std::size_t start = !got.empty() && got[0] == marker_word ? 1 : 0;
-    long long first = -1;
-    for (long long k = 0; k < words + 10 && start < got.size(); ++k) {
-        if (data_word(k) == got[start]) {
-            first = k;
-            break;
-        }
+    // words as the sending die serialised them, each burst a whole number of words and one postamble byte
+    std::vector<std::uint16_t> sent;
+    bool framed = bursts.size() == 1;
+    for (const auto &burst : bursts) {
+        framed = framed && burst.size() % 2 == 1 && burst.back() == 0xff;
+        for (std::size_t i = 0; i + 1 < burst.size(); i += 2)
+            sent.push_back(static_cast<std::uint16_t>(burst[i] | burst[i + 1] << 8));
     }
+    bool data = sent.size() >= static_cast<std::size_t>(words);
+    for (std::size_t i = 1; data && i < sent.size(); ++i)
+        data = sent[i] == static_cast<std::uint16_t>(sent[i - 1] + data_word(1) - data_word(0));
+
     std::size_t in_order = 0;
-    while (first >= 0 && start + in_order < got.size() &&
-           got[start + in_order] == data_word(first + static_cast<long long>(in_order)))
+    while (in_order < got.size() && in_order < sent.size() && got[in_order] == sent[in_order])
         ++in_order;
-    result.pass = first >= 0 && first <= 3 && start + in_order == got.size() &&
-                  in_order + 3 >= static_cast<std::size_t>(words);
-    result.detail = format("%zu words, %zu held over, %zu in order from word %lld", got.size(), start, in_order, first);
+    result.received = got.size();
+    result.pass = framed && data && in_order == sent.size() && got.size() == sent.size();
+    result.detail = format("%zu words sent in %zu bursts%s, %zu received, %zu in order", sent.size(), bursts.size(),
+                           framed ? "" : " not framed", got.size(), in_order);
     return result;
 }
 
@@ -973,11 +1001,12 @@ void guarded(const std::string &name, Case run)
 
 int main(int argc, char **argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_tb CORNER_FOLDERS\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: logic_tb STAND_IN_FOLDERS MEASURED_FOLDERS\n");
         return 2;
     }
-    std::string folder = argv[1];
+    std::string stand_in = argv[1];
+    std::string measured = argv[2];
 
     // logic on the ideal link
     guarded("zq end code", case_zq_end_code);
@@ -987,21 +1016,23 @@ int main(int argc, char **argv)
     guarded("two dies, unequal windows", case_two_dies);
     guarded("registers", case_registers);
 
-    // logic on the link model
+    // logic on the link model, with the tables of the characterisation benches
     for (const char *name : {"tt", "ss", "ff"})
-        guarded(std::string("normal ") + name, [&] { case_normal(folder, name); });
-    guarded("two dies, model, unequal windows", [&] { case_unequal_windows(folder); });
-    guarded("rzq open", [&] { case_rzq_open(folder); });
-    guarded("vref window window_top", [&] { case_window_end(folder, "window_top", true); });
-    guarded("vref window window_bottom", [&] { case_window_end(folder, "window_bottom", false); });
-    guarded("dead strobe", [&] { case_dead_strobe(folder); });
-    guarded("constant line 0", [&] { case_constant_line(folder, 0); });
-    guarded("constant line 1", [&] { case_constant_line(folder, 1); });
-    guarded("late transmitter", [&] { case_late_transmitter(folder); });
-    guarded("fifo corner delays and dividers", [&] { case_fifo_corners(folder); });
-    guarded("model strobe offsets", [&] { case_model_offsets(folder); });
-    guarded("strobe threshold dqs_low", [&] { case_strobe_end(folder, "dqs_low", 0); });
-    guarded("strobe threshold dqs_high", [&] { case_strobe_end(folder, "dqs_high", codes - 1); });
+        guarded(std::string("normal ") + name, [&] { case_normal(measured, name); });
+    guarded("two dies, model, unequal windows", [&] { case_unequal_windows(measured); });
+    guarded("rzq open", [&] { case_rzq_open(measured); });
+    guarded("dead strobe", [&] { case_dead_strobe(measured); });
+    guarded("constant line 0", [&] { case_constant_line(measured, 0); });
+    guarded("constant line 1", [&] { case_constant_line(measured, 1); });
+    guarded("late transmitter", [&] { case_late_transmitter(measured); });
+    guarded("fifo corner delays and dividers", [&] { case_fifo_corners(measured); });
+    guarded("model strobe offsets", [&] { case_model_offsets(measured); });
+
+    // logic on the link model, with stand-in tables beyond what the circuits give
+    guarded("vref window window_top", [&] { case_window_end(stand_in, "window_top", true); });
+    guarded("vref window window_bottom", [&] { case_window_end(stand_in, "window_bottom", false); });
+    guarded("strobe threshold dqs_low", [&] { case_strobe_end(stand_in, "dqs_low", 0); });
+    guarded("strobe threshold dqs_high", [&] { case_strobe_end(stand_in, "dqs_high", codes - 1); });
 
     std::printf("cases_not_run = %d\n", not_run);
     std::printf("failures = %d\n", failures);

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Stand-in corner folders for the logic testbench, in the layout of the characterisation tables.
+"""Stand-in corner folders for the logic testbench cases that need tables no circuit gives, in the
+layout of the characterisation tables.
 
 The numbers are round figures chosen to exercise the logic, not simulation results.
 """
@@ -14,20 +15,16 @@ ROWS = 3101
 
 # vdd, leg resistance at code 0, far-pad levels, strobe balance code and duty error a code,
 # receiver delays in ps, and the edge spread and flight of the pulses
-BASE = {
-    "tt": dict(vdd=1.80, pu0=361.0, pd0=351.0, one=1.80, zero=0.93, balance=32.0, duty_slope=0.016,
-               data=180.0, clock=186.0, aperture=18.0, edge=250e-12, flight=420e-12),
-    "ss": dict(vdd=1.71, pu0=468.0, pd0=462.0, one=1.71, zero=0.87, balance=38.0, duty_slope=0.016,
-               data=240.0, clock=248.0, aperture=25.0, edge=280e-12, flight=450e-12),
-    "ff": dict(vdd=1.89, pu0=290.0, pd0=287.0, one=1.89, zero=0.98, balance=27.0, duty_slope=0.016,
-               data=140.0, clock=144.0, aperture=12.0, edge=220e-12, flight=400e-12),
-}
+BASE = dict(vdd=1.80, pu0=361.0, pd0=351.0, one=1.80, zero=0.93, balance=32.0, duty_slope=0.016,
+            data=180.0, clock=186.0, aperture=18.0, edge=250e-12, flight=420e-12)
 
-CASES = dict(BASE)
-CASES["window_top"] = dict(BASE["tt"], zero=1.47)
-CASES["window_bottom"] = dict(BASE["tt"], one=1.20, zero=0.50)
-CASES["dqs_low"] = dict(BASE["tt"], balance=-3.0)
-CASES["dqs_high"] = dict(BASE["tt"], balance=66.0)
+# Vref window at either end of the ladder, and strobe balance beyond either end of rx_vref_dqs
+CASES = {
+    "window_top": dict(BASE, zero=1.47),
+    "window_bottom": dict(BASE, one=1.20, zero=0.50),
+    "dqs_low": dict(BASE, balance=-3.0),
+    "dqs_high": dict(BASE, balance=66.0),
+}
 
 
 def write_table(path, names, rows):

@@ -2,16 +2,23 @@
 
 ## Last word of a burst held over
 
-After training, every stream in the testbench begins with one extra word, 16'hA5C3, ahead of the first data word. The link model latches a byte on the rising edge of des_clk, half a des_clk period after the byte's last bit, so when the strobe stops the last byte of the burst stays in the deserialiser until the strobe runs again. The testbench accepts one held-over marker word at the head of a stream and requires every other word once and in order.
+After training, every stream in the testbench began with one extra word, 16'hA5C3, ahead of the first data word, and the testbench accepted it. The link model latched a byte on des_clk half a des_clk period after the byte's last bit, so when the strobe stopped, the last byte of the burst stayed in the deserialiser until the strobe ran again. With a word boundary off the byte, the last word also needed bits that only the next burst carries.
 
-Two forms of the strobe postamble were tried in the link model, each with the tolerance removed, on tb/logic.sh:
-
-| Postamble in the model | Result |
+| Attempt | Result on tb/logic.sh, tolerance removed |
 |---|---|
-| one more clk_e edge, counted by the /4 divider | 8 of 22 cases fail, with no word in order, because every burst moves the byte boundary by two UI |
-| one more edge that raises a low des_clk, not counted | with the tolerance kept, normal tt still receives one held-over word, and the fifo case and the two-die case fail, 6 of 12 fifo runs receiving 51 words, because in half the divider phases the next burst's first edge lowers des_clk and writes a stale byte |
+| one more clk_e edge after the burst, counted by the /4 divider | 8 of 22 cases fail, with no word in order, because every burst moves the byte boundary by two UI |
+| one more edge that raises a low des_clk, not counted | normal tt still receives one held-over word, and the fifo case and the two-die case fail, 6 of 12 fifo runs receiving 51 words, because in half the divider phases the next burst's first edge lowers des_clk and writes a stale byte |
+| postamble byte, receive gearbox counting from each burst, des_clk one UI after the byte loads | 22 of 22 pass, with every word once and in order and nothing else |
 
-The held-over word is therefore not only the deserialiser's last byte. With a word boundary at a shift other than a byte (9 to 15 in the strobe bit offset case), the last word of a burst needs bits of the next burst, and the postamble carries no bits. The held-over word stays open until the logic flushes the receive gearbox at the end of a burst or the sender pads each burst, and the divider is aligned to each burst so that the postamble's edge is the one that writes the last byte. The model carries no postamble until then.
+The fix has three parts. The transmit gearbox ends every burst with one byte of ones in drive, so every burst is a whole number of words and one byte long and the deserialiser's framing is the same in every burst. In the link model the byte loads on clk_e and des_clk (clk_o divided by four) rises one UI later, so the postamble's eight edges take the last data byte through at every divider phase, and the divider restarts with each burst. The receive gearbox counts the bytes of each burst from its first (the first byte after four idle clk200 cycles), cuts a word from the new byte and the two before it at every second byte, and drops a word that would reach into the previous burst. The postamble's own bits never complete a word. A die that ends a burst holds odt for four clk100 cycles before its next, so the receiver always sees the gap. The testbench now reads the words that the sending die serialised and requires exactly those at rx_word.
+
+## Word boundary lagged the gearbox by one word
+
+With the word parity chosen in the clk200 domain, the marker search never matched in the ideal link's cases (0 of 127 prbs phases, 0 of 16 fifo runs), because each word reaching the search had been cut at the parity of the shift before, and at the change from shift 7 to 8 a word of the old parity matched and the next did not. Both parities are now carried to clk100 and the shift picks between them there, so a new shift applies to the very next word.
+
+## des_clk started low after reset
+
+With the divider at phase 2 or 3, des_clk idles high between bursts, but the link model started it low, so the first burst after reset wrote one byte more than every later burst and the word boundary found in training was one byte off for the data (6 of 12 fifo runs received 49 words, none in order). The model now starts des_clk at its idle level for the divider's phase.
 
 ## Empty window left stale edges in WINDOW
 
@@ -35,7 +42,7 @@ Each of these was planted in a copy of rtl/ and run through tb/logic.sh or tb/re
 
 | Fault | Caught by |
 |---|---|
-| ones counted over all 128 bits of the check (tests/faults/logic_ones_over_128.patch) | 9 of 22 cases (prbs phases, normal at every corner, both window ends, both two-die cases, registers) |
+| ones counted over all 128 bits of the check (tests/faults/logic_ones_over_128.patch) | 8 of 22 cases (prbs phases, normal at every corner, both two-die cases, late transmitter, window at the top), with the measured tables |
 | pull-up keeps the weaker code and pull-down the stronger | 7 of 22 cases (both zq end code cases, normal at every corner, the two-die case on the model, rzq open) |
 | no reset value on ser_data | reset test, 1 unknown output |
 | no reset value on the pull-up code | reset test, 1 unknown output |
@@ -44,3 +51,7 @@ Each of these was planted in a copy of rtl/ and run through tb/logic.sh or tb/re
 ## Stand-in pulses that did not settle on their own levels
 
 Once the link model extended each pulse with a tail that settles a long run of zeros on far_zero_v, the case with the Vref window at the top of the range found no window on one die. The stand-in victim pulse of tests/cases/logic/corners.py had a slow component that was added to the pulse rather than to its step, so the pulses of a long run summed to 1.156 times the swing and the model's tail pulled the zeros back up by 28.6 mV. The stand-in now builds each pulse as the difference of two settling steps, so its sum equals the swing, and the window_top corner's zero level moved from 1.53 V to 1.47 V, because the 14 % tail of a consistent step closes the narrow top window (four codes wide at 1.53 V) to nothing on one die. The case's pass condition is unchanged: the window must reach code 63 on both dies.
+
+## Normal cases on measured tables
+
+The cases on the link model now use the tables that the model bench measured on the schematic at tt, ss and ff (tests/cases/logic/measured/), and only the four cases with a window or a strobe balance at or beyond an end of a ladder keep stand-in tables. All 22 cases pass on them. The measured strobe balance sits near code 41 at tt, 47 at ss and 34 at ff, where the stand-ins had 32, 38 and 27, and the trained codes follow it within one code.
