@@ -1,5 +1,8 @@
 strobe duty against dqs_vref_code, rx_strobe with rx_vref_dqs and rx_duty on the recorded far-pad strobe
 
+.include spice/top/tayra_clock_load.spice
+.include stdcells.spice
+
 * supplies, one for each block
 vbench vbench 0 {vdd}
 vsupply_strobe vdd_strobe 0 {vdd}
@@ -114,24 +117,7 @@ while done = 0
   let bit = 0
   while bit < 6
     let level = supply * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-    if bit = 0
-      alter vdqs_code0 dc = $&level
-    end
-    if bit = 1
-      alter vdqs_code1 dc = $&level
-    end
-    if bit = 2
-      alter vdqs_code2 dc = $&level
-    end
-    if bit = 3
-      alter vdqs_code3 dc = $&level
-    end
-    if bit = 4
-      alter vdqs_code4 dc = $&level
-    end
-    if bit = 5
-      alter vdqs_code5 dc = $&level
-    end
+    alter vdqs_code$&bit dc = $&level
     let bit = bit + 1
   end
   alter vsupply_vref dc = $&ladder
@@ -147,7 +133,7 @@ while done = 0
   alter vhold_filt_e dc = $&hold_e
   alter vhold_filt_o dc = $&hold_o
   stop when time > $&probe_stop
-  tran 5p $&trial_stop 0 50p
+  tran 5p $&trial_stop 0 20p
   meas tran rise_e when v(clk_e) = $&half rise=1 td=$&settle
   meas tran fall_e when v(clk_e) = $&half fall=1 td=$&rise_e
   meas tran next_e when v(clk_e) = $&half rise=1 td=$&fall_e

@@ -1,5 +1,26 @@
 far-pad strobe of the DQS channel, die A driving and die B terminating
 
+.include channel/chan_pkg.spice
+.include spice/top/tayra_dqs_tx.spice
+.include spice/top/tayra_clock_load.spice
+.include stdcells.spice
+.param start = 0.5n
+
+* driver codes of the corner, found by the legs deck of this run
+.include codes.spice
+vpu_code0 pu_code0 0 {vdd * (floor(pu_code / 1) - 2 * floor(pu_code / 2))}
+vpu_code1 pu_code1 0 {vdd * (floor(pu_code / 2) - 2 * floor(pu_code / 4))}
+vpu_code2 pu_code2 0 {vdd * (floor(pu_code / 4) - 2 * floor(pu_code / 8))}
+vpu_code3 pu_code3 0 {vdd * (floor(pu_code / 8) - 2 * floor(pu_code / 16))}
+vpu_code4 pu_code4 0 {vdd * (floor(pu_code / 16) - 2 * floor(pu_code / 32))}
+vpu_code5 pu_code5 0 {vdd * (floor(pu_code / 32) - 2 * floor(pu_code / 64))}
+vpd_code0 pd_code0 0 {vdd * (floor(pd_code / 1) - 2 * floor(pd_code / 2))}
+vpd_code1 pd_code1 0 {vdd * (floor(pd_code / 2) - 2 * floor(pd_code / 4))}
+vpd_code2 pd_code2 0 {vdd * (floor(pd_code / 4) - 2 * floor(pd_code / 8))}
+vpd_code3 pd_code3 0 {vdd * (floor(pd_code / 8) - 2 * floor(pd_code / 16))}
+vpd_code4 pd_code4 0 {vdd * (floor(pd_code / 16) - 2 * floor(pd_code / 32))}
+vpd_code5 pd_code5 0 {vdd * (floor(pd_code / 32) - 2 * floor(pd_code / 64))}
+
 * supplies and bench rails
 vbench vbench 0 {vdd}
 vterm vterm 0 {vdd}

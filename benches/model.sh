@@ -117,9 +117,9 @@ chain() {
         "$step"
     done
 }
-(chain legs zq pulse path) &
+(chain legs zq pulse) &
 first=$!
-(chain taps duty noise slicer) &
+(chain taps duty path noise slicer) &
 second=$!
 failed=0
 wait "$first" || failed=1

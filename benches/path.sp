@@ -27,11 +27,11 @@ vcode4 code4 0 0
 vcode5 code5 0 {vdd}
 
 * Far pads behind the terminated line (34 ohm at each end in parallel), with the 200 fF pad and
-* io_esd, swinging between VDDQ and 0.51 VDDQ with 120 ps edges. The control section times the
-* DQ steps for each trial through the unit shape.
+* io_esd, swinging between VDDQ and 0.51 VDDQ with 120 ps edges. The strobe pulse repeats every
+* 2.1 ns trial, and the control section times the DQ steps of each trial through the unit shape.
 vshape shape 0 pwl(0 0 3n 0)
 bdq source_dq 0 v = {0.51*vdd} + {0.49*vdd} * v(shape)
-vdqs source_dqs 0 pwl(0 {0.51*vdd} 0.44n {0.51*vdd} 0.56n {vdd} 1.065n {vdd} 1.185n {0.51*vdd})
+vdqs source_dqs 0 pwl(0 {0.51*vdd} 0.44n {0.51*vdd} 0.56n {vdd} 1.065n {vdd} 1.185n {0.51*vdd} 2.1n {0.51*vdd}) r=0
 rdq source_dq dq_pad 17
 rdqs source_dqs dqs_pad 17
 cpad_dq dq_pad vss 200f
@@ -50,6 +50,7 @@ cq_o q_o vss 10f
 .control
 let supply = 0
 let half = 0
+let trial = 2.1n
 let low_rise = 0.30n
 let high_rise = 0.60n
 let low_fall = 0.93n
@@ -62,34 +63,50 @@ let shift_rise = 0
 let shift_fall = 0
 let delays = vector(4)
 let step = 0
+let start = 0
+let trials = 5
+let stop_time = trials * trial
 
-* Each trial sends one DQS pulse (clk_e rises near 0.92 ns, clk_o near 1.55 ns) and one DQ pulse,
-* whose rising step is judged by slicer_e and falling step by slicer_o. The skew is the data
-* crossing at the slicer inputs less the clock crossing, and the aperture is the skew at which
-* the decision flips, found by bisection on the two step times at once. The two slicers are the
-* same cell with the same loads.
+* Each trial sends one DQS pulse (clk_e rises near 0.92 ns, clk_o near 1.55 ns into the trial) and
+* one DQ pulse, whose rising step is judged by slicer_e and falling step by slicer_o. The skew is
+* the data crossing at the slicer inputs less the clock crossing, and the aperture is the skew at
+* which the decision flips, found by bisection on the two step times at once. The two slicers are
+* the same cell with the same loads.
+* The five trials follow one another in a single transient, paused at the end of each to place
+* the next DQ pulse, because each cold operating point of this deck needs about 600 iterations
+* of gmin stepping.
 save v(dq_pad) v(dqs_pad) v(vref_dq) v(vref_dqs) v(clk_e) v(clk_o) v(xdq.xfe.data_p) v(xdq.xfe.data_n)
 + v(xdq.xfe.slice_e_p) v(xdq.xfe.slice_e_n) v(xdq.xfe.slice_o_p) v(xdq.xfe.slice_o_n) v(vdd_rx)
-while step < 5
+while step < trials
+  let start = step * trial
   let shift_rise = (low_rise + high_rise) / 2
   let shift_fall = (low_fall + high_fall) / 2
-  let rise_end = shift_rise + 120p
-  let fall_end = shift_fall + 120p
-  alter @vshape[pwl] = [ 0 0 $&shift_rise 0 $&rise_end 1 $&shift_fall 1 $&fall_end 0 3n 0 ]
-  tran 5p 2.1n 0 10p
+  let rise_at = start + shift_rise
+  let fall_at = start + shift_fall
+  let rise_end = rise_at + 120p
+  let fall_end = fall_at + 120p
+  alter @vshape[pwl] = [ 0 0 $&rise_at 0 $&rise_end 1 $&fall_at 1 $&fall_end 0 $&stop_time 0 ]
+  delete all
+  let end = start + trial
+  stop when time > $&end
+  if step = 0
+    tran 5p $&stop_time 0 10p
+  else
+    resume
+  end
   let supply = v(vdd_rx)[0]
   let half = supply / 2
   let data_diff = v(xdq.xfe.data_p) - v(xdq.xfe.data_n)
   let pad_dq = v(dq_pad) - v(vref_dq)
   let pad_dqs = v(dqs_pad) - v(vref_dqs)
-  meas tran dqs_up when pad_dqs = 0 rise=1
-  meas tran clk_e_up when v(clk_e) = $&half rise=1
-  meas tran dqs_down when pad_dqs = 0 fall=1
-  meas tran clk_o_up when v(clk_o) = $&half rise=1
-  meas tran dq_up when pad_dq = 0 rise=1
-  meas tran data_up when data_diff = 0 rise=1
-  meas tran dq_down when pad_dq = 0 fall=1
-  meas tran data_down when data_diff = 0 fall=1
+  meas tran dqs_up when pad_dqs = 0 rise=1 td=$&start
+  meas tran clk_e_up when v(clk_e) = $&half rise=1 td=$&start
+  meas tran dqs_down when pad_dqs = 0 fall=1 td=$&start
+  meas tran clk_o_up when v(clk_o) = $&half rise=1 td=$&start
+  meas tran dq_up when pad_dq = 0 rise=1 td=$&start
+  meas tran data_up when data_diff = 0 rise=1 td=$&start
+  meas tran dq_down when pad_dq = 0 fall=1 td=$&start
+  meas tran data_down when data_diff = 0 fall=1 td=$&start
   let sample_e = clk_e_up + 300p
   let sample_o = clk_o_up + 300p
   let slice_e = v(xdq.xfe.slice_e_p) - v(xdq.xfe.slice_e_n)
@@ -118,7 +135,6 @@ while step < 5
   let delays[1] = data_down - dq_down
   let delays[2] = clk_e_up - dqs_up
   let delays[3] = clk_o_up - dqs_down
-  destroy all
   let step = step + 1
 end
 

@@ -135,7 +135,9 @@ rnx1_b nx1_b vterm 34
 vaggressor aggressor 0 pwl(0 {vdd} 1n {vdd})
 rnx1_a aggressor nx1_a 34
 
-.option klu
+* Device bypass takes the transient's own operating point from about 1,270 iterations of gmin
+* stepping to about 180. It must stay out of the slicer decks, where it loses the decisions.
+.option klu bypass=1
 
 .control
 set wr_singlescale

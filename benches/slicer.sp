@@ -65,6 +65,10 @@ xload_o5 clk_o vdd vss rx_clkload
 xload_o6 clk_o vdd vss rx_clkload
 xload_o7 clk_o vdd vss rx_clkload
 
+* Both operating points use source stepping. At ff dynamic gmin stepping failed and true gmin
+* stepping then took about 2,500 iterations for each of them.
+.option gminsteps=0
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,9 +11,9 @@ Every deck runs in its own folder under RUN/model/, where RUN is the run folder.
 | 1 | legs | benches/leg_table.sp | legtable | leg_table.dat |
 | 1 | zq | benches/zq_cal.sp | zqtable | zq.dat, zq_offset_mv, zq_pu_code, zq_pd_code |
 | 1 | pulse | benches/pulse.sp at zq_pu_code and zq_pd_code | | pulse.dat, far_one_v, far_zero_v |
-| 1 | path | benches/path.sp | | data_delay_ps, clock_delay_ps, aperture_ps |
 | 2 | taps | benches/vref.sp | vrefsteps | vref.dat |
 | 2 | duty | benches/duty.sh, with its own decks | | duty.dat, trip_offset_ui, dqs_balance_code |
+| 2 | path | benches/path.sp | | data_delay_ps, clock_delay_ps, aperture_ps |
 | 2 | noise | benches/noise.sp | | preamp_noise_mv |
 | 2 | slicer | benches/slicer.sp | | slicer.dat |
 
@@ -94,4 +94,4 @@ Every figure below is from the model bench (signoff sim with a configuration tha
 
 Both dies train to zq_cal's own picks. The model gives both dies the same tables, with no die-to-die mismatch, so the two dies' impedances are equal. The strobe search ends on dqs_balance_code at tt and ss and one code below it at ff, within the whole step that a sign-only search leaves. The impedances sit 0.1 to 0.45 ohm below 240/7 ohm, because the pull-up keeps its stronger code and the pull-down is trimmed against it. Training ends at the same time at every corner, because both ZQ phases have a fixed length and the Vref search visits the same number of codes. The late decisions come from the slicer table, which gives no decision at 20 mV of overdrive and below at tt and ss and at 10 mV and below at ff (Model bench notes, section Slicer table below 40 mV).
 
-Most of the CPU time goes to the duty script (about 375 s, most of it in its code sweep) and the pulse deck (about 200 to 260 s). The zq_cal, leg table and path decks take 30 to 65 s each, and the model itself less than half a second. The pulse deck held about 3.7 GB while it ran.
+In the run of the table above most of the CPU time went to the duty script (about 375 s, most of it in its code sweep) and the pulse deck (about 200 to 260 s). The duty sweep, path, slicer and pulse decks have since been cut (Characterisation testbenches, section Cuts), and own runs of the bench then printed model_bench_cpu_s = 439.9 at tt and 516.2 at ff, with 266 s and 303 s of wall time. The duty script (156 and 176 s) and the pulse deck (119 and 133 s) still take most of it, zq_cal, the leg table and path 34 to 48 s each, and the model itself less than half a second. The pulse deck holds about 3.7 GB while it runs.

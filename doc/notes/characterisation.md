@@ -19,3 +19,50 @@ The zero level was first read with both phases of every clock pair held low, so 
 ## Run time over the budget
 
 The characterisation testbenches should each take under 30 CPU seconds a sample. In the runs of the results table, on a machine with a load average of 10 to 13 on 8 cores, noise.sp took 5 to 8 s, slicer.sp 29 to 30 s at tt and ss and 41 s at ff, path.sp 27 to 61 s and pulse.sp 213 to 231 s. path.sp spends nearly all of its time in five trial transients, each of which starts from a cold operating point that needs gmin stepping. pulse.sp holds six tx_drv, about 28,000 equations, and in an earlier version of the deck expanding the subcircuits and kit models alone took about 50 s. Its two cold operating points need gmin stepping before the transient starts. It also holds about 3.7 GB, and two of its runs were stopped by the kernel's out-of-memory killer while lane runs shared the machine. On a probe deck of one line with its clocks stopped after the launch, lifting the step limit from 5 to 250 ps cut a 17 ns transient from 117 to about 17 CPU seconds and moved the far pad by at most 15 mV on its edges, so the deck keeps a 40 ps limit. What remains would need fewer drivers in the deck, for example a DQS response taken from the DQ line, which the 81 mV difference between the two columns argues against.
+
+## Profiles of the model bench's decks
+
+Each deck was run once at the corner named below with `rusage all` added at the end of its control section (own runs, schematic netlists, the model bench's header and netlist, on the shared machine at a load near 8). The table gives what the run spent and what forced it.
+
+| Deck | Corner | CPU s | Equations | Where the time went |
+|---|---|---|---|---|
+| pulse.sp | tt | 207 | 27,683 | 37 s expanding subcircuits and 19 s parsing, the zero-level operating point in 213 iterations (8.5 s), the transient's own operating point in about 1,270 iterations of gmin stepping (about 64 s), and the transient in 2,215 iterations over 626 time points (97 s, 72 s of it in the load) |
+| duty.sh, strobe run | tt | 92 | 9,928 | 1,220 time points and 373 rejected ones over 20 ns, about 77 a period, and 6,510 iterations |
+| duty.sh, sweep | tt | 27 to 30 a trial | 2,886 | about 2,050 time points in each 8.5 ns trial, and 14 trials in the sweep (377 CPU s in the model bench's run) |
+| zq_cal.sp | tt | 49 | | 14,280 time points, 2,202 rejected ones and 64,691 iterations over 212 comparisons |
+| path.sp | tt | 58 | | five cold operating points of about 640 iterations each (29 s) and 1,215 time points held to the 10 ps limit (36 s) |
+| slicer.sp | ff | 46 | 2,734 | two operating points in which dynamic gmin stepping failed and true gmin stepping took about 2,500 iterations each (22 s), and 1,087 time points against a 20 ps limit (22 s) |
+
+The kit places the binned model cards of sky130_fd_pr__nfet_01v8 and its kin inside each transistor's subcircuit, and the expansion time grows with the number of kit transistors in the deck (2.5 s for the sweep, 7 s for the strobe run, 37 s for the pulse deck). In the sweep and the strobe run each breakpoint cuts the step to a tenth of the gap to the next one, and the steps then take several points to grow back. In the strobe run the four corners of the clock sources in each period cut the step to about 1 ps. In zq_cal the code change and the zq_clk edge of every comparison each take about 33 time points, from 10 ps steps at the edge back up to the 25 ns limit.
+
+## Cuts
+
+| Deck | Change | CPU s before, after | Largest change in its table or figures |
+|---|---|---|---|
+| duty.sp | replay through a B-source with no breakpoints, 20 ps step limit (Strobe duty detector and ladder notes, section Breakpoints of the replay) | sweep 377 to 77 at tt, 415 to 85 at ff, 368 to 74 at ss | duty.dat 0.0006 UI at tt, 0.0029 UI at ff and 0.0055 UI at ss, mostly the old 50 ps step's error, trip_offset_ui 0.00007, 0.00002 and 0.00028 UI, dqs_balance_code unchanged |
+| path.sp | five trials in one transient, paused after each to place the next DQ pulse, so one operating point | 60 to 34 at tt, 151 to 48 at ff, 38 to 36 at ss | 0.6 ps at tt and ss and 0.5 ps at ff (data_delay_rise_ps), aperture_ps 0.08 ps |
+| slicer.sp | source stepping for both operating points | 27 to 22 at tt, 40 to 35 at ff, 28 to 28 at ss | 0.11 ps at ff (40 mV row), 0.05 ps at tt, none at ss |
+| pulse.sp | device bypass | 210 to 119 at tt, 235 to 133 at ff, 262 to 136 at ss | 0.68 mV at tt, 0.28 mV at ff and 0.32 mV at ss (pulse.dat), far_one_v and far_zero_v unchanged |
+
+The before figures are the model bench's own runs of the old decks (signoff sim at each corner). The after figures at tt and ff are from the whole model bench runs below and those at ss from own runs of the deck. The changes come from own runs of the new decks on the header and netlist of the runs before, because a cell changed in between. The path deck's strobe pulse now repeats every 2.1 ns, and each trial's measures start at its own beginning. The slicer deck's transient operating point at ff still fails source stepping and is then found by ngspice's transient ramp, which takes fewer iterations than gmin stepping did. slicer_wrong_decisions is unchanged at every corner, and no row moves from or to 1000 ps.
+
+The whole model bench (`signoff sim signoff/tayra.toml model`, own runs with the new decks and model.sh's chains rebalanced so that path runs beside the pulse deck) printed model_bench_cpu_s = 439.9 at tt and 516.2 at ff, against 922.7 and 1124.5 in the runs before the cuts, and took 266 s and 303 s of wall time. rx_level's output pfets went from 3 to 4 um between those runs, so their receiver figures (path, slicer, noise and duty) also moved for that reason. The table changes above are from runs on one netlist.
+
+## Attempts that were not kept
+
+| Deck | Attempt | Result |
+|---|---|---|
+| duty.sp | device bypass | one trial took 27 CPU s as before |
+| duty.sp | B-source replay with a 50 ps or 30 ps step limit | 7 s and 9 s a trial, duty moved by 0.0014 UI and 0.00007 UI at tt |
+| duty_strobe.sp | clock sources as B-sources with no breakpoints | 92 to 84 CPU s, far_high_v moved by 0.7 mV |
+| duty_strobe.sp | device bypass | 92 to 87 CPU s |
+| slicer.sp | device bypass | every decision lost, every row 1000 ps at ff |
+| pulse.sp | source stepping for both operating points | far_one_v and far_zero_v both 0.883 V at tt, a wrong state of the mode flip-flops |
+| pulse.sp | device bypass with an 80 ps step limit | 126 CPU s at tt, pulse.dat moved by up to 2.1 mV |
+| path.sp | 20 ps and 14 ps step limits in the single transient | 29 and 35 CPU s, data_delay_rise_ps moved by 3.4 and 1.1 ps |
+| zq_cal.sp | trtol 14, reltol 0.002 and gear integration, on the first eight comparisons | 545 time points became 458, 458 and 724 |
+| duty_strobe.sp | line current preset of 0.5 and 0.6 VDDQ/34 at tt and 0.45 VDDQ/34 at ff, to settle the levels sooner and shorten the run | between periods 5 and 14 the high level moved by 0.7 mV (0.5, tt), 4.1 mV (0.6, tt) and 1.9 mV (0.45, ff), against 3.0 mV (tt) and 4.0 mV (ff) at 0.4, so no single preset settles both corners sooner and the run keeps its 20 ns |
+
+## Still over 30 CPU s
+
+In the whole model bench runs at tt and ff the pulse deck took 119 and 133 CPU s and held 3.7 GB, most of it in expanding and parsing its kit transistors and in a transient that runs at the 40 ps limit. The duty testbench took 156 and 176 CPU s, of which the 20 ns strobe run was 78 and 90 s. Its length is set by the slow settling of the channel's skin branches, and the far-pad levels still fall by 0.1 to 0.3 mV a period at its end. zq_cal took 40 and 41 CPU s, because each of its 212 comparisons needs about 67 time points. path.sp took 34 and 48 CPU s and keeps its 10 ps limit, because a longer step moved the delays by more than a picosecond. The leg_table deck (43 and 45 CPU s) and the impedance deck (12 and 19 CPU s) were not changed here.

@@ -18,7 +18,13 @@ In the first recording the far-pad strobe still moved 11 mV from one period to t
 
 ## Replay at 200 points a ns
 
-The first replay used every 5 ps sample of the recording as a PWL corner. Each corner is a breakpoint, so the sweep ran at 200 time points a ns and took 10 CPU minutes for four codes. The recording is now thinned to the corners that keep it within 0.2 mV, about 60 a period.
+The first replay used every 5 ps sample of the recording as a PWL corner. Each corner is a breakpoint, so the sweep ran at 200 time points a ns and took 10 CPU minutes for four codes. The recording was then thinned to the corners that kept it within 0.2 mV, about 60 a period.
+
+## Breakpoints of the replay
+
+Even thinned, the replay's PWL corners remained breakpoints, about 300 in each 8.5 ns trial, and ngspice cuts the step to a tenth of the gap at each one. A single trial at code 34 (tt, own run with `rusage all`) took 2,047 time points and 30 CPU s, 21 s of it in the matrix load. The sweep now reads the recording through a B-source, pwl() of the time folded into one period, which sets no breakpoints, and the maximum step goes from 50 to 20 ps. The same trial then took 449 time points and 10 CPU s, and its duty changed by 0.00002 UI. With a 50 ps maximum step it took 229 points but moved the duty by 0.0014 UI, and with a 30 ps step 319 points and 0.00007 UI. The B-source holds every 5 ps sample of the recording, so the thinning is gone.
+
+At ff and ss the old deck's 50 ps step itself was off. At code 34 (ff, single trials) the thinned PWL with a 50 ps step gave -0.00021 UI, the same PWL with a 20 ps step -0.00219 UI, and the B-source -0.00254 UI at 20 ps and -0.00248 UI at 10 ps. At code 42 (ss) the same four runs gave 0.0482, 0.0527, 0.0537 and 0.0535 UI. Most of the change in duty.dat between the old and the new sweep (at most 0.0006 UI at tt, 0.0029 UI at ff and 0.0055 UI at ss, own runs on one netlist) is therefore the old step's error.
 
 ## Filter settling per trial
 
