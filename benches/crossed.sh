@@ -4,7 +4,7 @@ set -u
 config=benches/crossed.toml
 corners=(ss_cold ff_hot ss_rc_low ff_rc_high)
 chosen=(${CORNERS:-${corners[@]}})
-all=(tx_ser8 tx_predrv leg_table pad_cap tx_edges vref vref_settle rx_preamp_ac rx_path rx_aperture channel)
+all=(tx_ser8 tx_predrv leg_table pad_cap tx_edges vref vref_settle vref_dqs rx_preamp_ac rx_path rx_aperture duty_offset zq_cal channel)
 out=build/crossed
 benches=("${all[@]}")
 if [ $# -gt 0 ]; then

@@ -49,6 +49,9 @@ xmode1 amode1 mode1 vbench 0 bench_inv4
 
 xdut din mode0 mode1 clk800 clk800b vpre 0 pu_on_b pd_on tx_predrv
 
+* both slaves start in the pair the decode never sends, drive with odt, as they can at power-up
+.ic v(xdut.ft1)=0 v(xdut.gt1)={vdd}
+
 * driver with every leg on at a middle code, pad into 50 ohm to vddq and a 200 fF pad estimate
 cpu_on_b pu_on_b 0 9f
 cpd_on pd_on 0 9f

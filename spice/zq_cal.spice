@@ -29,12 +29,12 @@ xdivb4 div4 vss vss sky130_fd_pr__res_high_po w=8 l=31
 xdechalf half vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, so on the scale of a decision the reference is as stiff a source as the zq pad, and 0.7 kohm behind it lets it recover from the precharge kick while zq_clk is low
 
 * input select, the reference goes through an equal switch so both inputs see the same source
-xswzqn zq sel_pu sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 kohm at half supply, so a code step reaches the 1 pF input within a few ns
-xswzqp zq sel_pd_i sense vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswinn inner sel_pd_i sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswinp inner sel_pu sense vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswrefn half vddq refin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswrefp half vss refin vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswzqn zq sel_pu sense vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, standard devices at half supply are near threshold at ss and 0 C and left refin 10 mV high at the decision
+xswzqp zq sel_pd_i sense vddq sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswinn inner sel_pd_i sense vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswinp inner sel_pu sense vddq sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswrefn half vddq refin vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswrefp half vss refin vddq sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF on each input, so the kickback charge moves the inputs alike and by little
 xcrefin refin vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -13,7 +13,7 @@ The sign-off corners tie each process corner to one supply, one temperature and 
 
 `make crossed` runs benches/crossed.sh, which simulates every testbench of benches/crossed.toml at every crossing, one simulation at a time under `nice -n 10`. Each run has its own folder under build/crossed/runs/, with its log and the CPU time of the whole `signoff sim` call beside it. The figures of every run are collected into build/crossed/figures.csv, one row for each bench, crossing and figure, with the CPU seconds of the run as the figure cpu_s. A run that fails or prints no figure appears as run_failed, and the script then exits with status 1. Arguments narrow the run to some testbenches, and the CORNERS variable to some crossings. The channel testbench runs at ff_hot alone, because the channel is passive.
 
-The testbenches are tx_ser8, tx_predrv, leg_table, pad_cap, tx_edges, vref_settle, rx_preamp_ac, rx_path and rx_aperture from benches/blocks.toml, and vref and channel from signoff/tayra.toml. resolve and the lane are not run here, and neither is any cell or testbench that is not among the leaf cells listed in benches/crossed.toml.
+The testbenches are tx_ser8, tx_predrv, leg_table, pad_cap, tx_edges, vref_settle, rx_preamp_ac, rx_path and rx_aperture from benches/blocks.toml, and vref, vref_dqs, duty_offset, zq_cal and channel from signoff/tayra.toml. resolve, the duty testbench and the lane are not run here, and neither is any cell or testbench that is not among the leaf cells listed in benches/crossed.toml.
 
 The CPU time of each run, user and system together for the whole `signoff sim` call including the PDK's model load, is given below in seconds. The whole sweep took 2904 CPU seconds.
 
@@ -30,10 +30,15 @@ The CPU time of each run, user and system together for the whole `signoff sim` c
 | rx_path | 73.3 | 71.3 | 83.3 | 83.6 |
 | rx_aperture | 14.6 | 18.4 | 21.4 | 20.2 |
 | channel | not run | 12.7 | not run | not run |
+| vref_dqs | 39.8 | 37.4 | 40.5 | 43.1 |
+| duty_offset | 4.4 | 3.0 | 4.8 | 3.0 |
+| zq_cal | 56.6 | 60.2 | 61.5 | 62.1 |
+
+vref_dqs, duty_offset and zq_cal joined the sweep later. Their times are from single `signoff sim` runs at each crossing with the configuration's benches, made in the same way as `make crossed` but outside it, on the unchanged cells.
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, one `signoff sim` run of each testbench at each crossing through `make crossed`, with the cells in spice/ as they stand. A budget is the plan's figure for the block, or the specification's row where the testbench prints the row's own quantity. Figures with no budget are printed for reference. The impedance rows of the specification need the codes that the logic finds, so the driver impedance here uses the codes of the leg_table testbench.
+Every figure below comes from the schematics with estimated wire loads, one `signoff sim` run of each testbench at each crossing through `make crossed`, with the cells in spice/ as they stood before the fixes below. A budget is the plan's figure for the block, or the specification's row where the testbench prints the row's own quantity. Figures with no budget are printed for reference. The impedance rows of the specification need the codes that the logic finds, so the driver impedance here uses the codes of the leg_table testbench. The rows of vref_dqs, duty_offset and zq_cal come from the later runs described above, on the cells as they stood before the zq_cal fix.
 
 | Block | Testbench | Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | Held to | Result |
 |---|---|---|---|---|---|---|---|---|
@@ -82,25 +87,36 @@ Every figure below comes from the schematics with estimated wire loads, one `sig
 | rx_strobe | rx_path | strobe_duty_error_ui | 0.04579 | 0.03179 | 0.05406 | 0.0253 | at most 0.05 UI | fail at ss_rc_low |
 | rx_frontend | rx_path | strobe_skew_ps | 109 | 72.64 | 106.7 | 57.01 | see sampling offset | not held |
 | rx_slicer | rx_aperture | slicer_aperture_ps | 81.73 | 60.09 | 85.22 | 47.63 | see sampling offset | not held |
+| rx_vref_dqs | vref_dqs | step_min_mv | 4.886 | 4.885 | 4.886 | 5.400 | at least 1 mV (vref_dqs_monotonic row) | pass |
+| rx_vref_dqs | vref_dqs | step_max_mv | 4.886 | 4.886 | 4.886 | 5.400 | at most 6 mV (vref_dqs_step row) | pass |
+| rx_vref_dqs | vref_dqs | settle_fall_ns | 253.1 | 158.1 | 162.3 | 251.7 | the ladder's share of the 400 ns search step, 263 ns at ss | pass |
+| rx_vref_dqs | vref_dqs | settle_rise_ns | 226.3 | 141.5 | 145.8 | 225.1 | as above | pass |
+| rx_duty | duty_offset | cmp_offset_ui | 1.8e-6 | 1.8e-6 | -1.8e-6 | 1.6e-6 | ±0.01 UI (duty_offset_mm row, over mismatch) | pass |
+| zq_cal | zq_cal | zq_offset_mv | 0.239 | -0.010 | -0.079 | 0.091 | ±5 mV (zq_offset row) | pass nominal, fails over mismatch at ss_cold |
+| zq_cal | zq_cal | zq_pu_changes, zq_pd_changes | 1, 1 | 1, 1 | 1, 1 | 1, 1 | exactly 1 (zq_pu_monotonic, zq_pd_monotonic rows) | pass |
+| zq_cal | zq_cal | zq_open_changes | 0 | 0 | 0 | 0 | 0 (zq_open_decisions row) | pass |
+| zq_cal | zq_cal | zq_settle_ns | 77 | 22 | 36 | 25 | within the 80 ns low phase of zq_clk | 3 ns to spare at ss_cold |
+| zq_cal | zq_cal | zq_pu_code, zq_pd_code | 46, 34 | 19, 27 | 34, 41 | 25, 26 | no budget | not held |
 
 The sampling offset is the slicer aperture less strobe_skew_ps, which is how far from the centre of the data eye at the slicer inputs each slicer decides (negative is early). At the locked corners it is -22 ps (tt), -26 ps (ss) and -6 ps (ff).
 
 The channel testbench at ff_hot gave trace_loss_db of 4.198 dB, fext_db of -19.53 dB and pulse_fft_error_pct of 0.0075 %, the same as at tt, all inside the rows held at tt (4.0 to 4.4 dB, -20 to -19 dB, 3 % at most). It holds no kit device, and its figures follow neither temperature nor the passive corners.
 
-Six failures were found, at ss_cold and ss_rc_low, both on the slow process corner. Each has a note in the crossed corners design notes, with its cause and its fix.
+Seven failures were found, at ss_cold and ss_rc_low, both on the slow process corner. Each has a note in the crossed corners design notes, with its cause and its fix. The zq_cal failure shows only over mismatch, in an eight-sample run at ss_cold described under Fixes.
 
 | Block | Crossing | Failure | Fix, now in the cell |
 |---|---|---|---|
 | tx_predrv | ss_cold | the change from off to drive was taken one clk800 cycle late, so the testbench printed no figure | wider mode decode ahead of the flip-flops |
-| tx_predrv | ss_cold | predrv_overlap_ps 1308.5, both sides on from power-up until the first clock edge | not fixed |
+| tx_predrv | ss_cold | predrv_overlap_ps 1308.5, both sides on from power-up until the first clock edge | drive gated by odt, wider slave pass gates |
 | tx_ser8 | ss_cold | ser8_clk_to_out_ps 156.9 | width moved from the d1 half of the tx_latch_mux select stage to the d0 half |
 | rx_vref | ss_cold | settling 200.2 and 246.9 ns | low-threshold decoder pfets |
 | rx_preamp | ss_rc_low | preamp_gain 2.95 | longer load resistors |
 | rx_strobe | ss_rc_low | strobe_duty_error_ui 0.054 | met at 0.0492 with the longer load resistors of rx_preamp |
+| zq_cal | ss_cold | comparator inputs 10 mV apart at the decision after a code step, zq_offset_mv down to -5.32 over eight mismatch samples | low-threshold input switches |
 
 ## Fixes
 
-The fixes were simulated on copies of the cells, each pointed at by a [[cell]] entry of a private configuration that includes the locked limits and these four crossings. Each copy was run at the crossing that failed and at tt, ss and ff, and where the change could move another crossing, there too. The four fixes were then copied into the cells in spice/ unchanged, and the resolve bench was run once more on the new rx_preamp at ss over its 30 mismatch samples (201.5 ps nominal, 198.4 to 219.6 ps over the samples, no wrong decision). The lane and the other benches see the fixed cells first in the sign-off run.
+The fixes were simulated on copies of the cells, each pointed at by a [[cell]] entry of a private configuration that includes the locked limits and these four crossings. Each copy was run at the crossing that failed and at tt, ss and ff, and where the change could move another crossing, there too. The first four fixes were then copied into the cells in spice/ unchanged, and the resolve bench was run once more on the new rx_preamp at ss over its 30 mismatch samples (201.5 ps nominal, 198.4 to 219.6 ps over the samples, no wrong decision). The lane and the other benches see the fixed cells first in the sign-off run.
 
 ### tx_predrv mode decode
 
@@ -162,6 +178,32 @@ Budgets are a gain of 3, 1.2 GHz, 30 fF and 0.05 UI. The receiver's own results 
 
 
 
+### tx_predrv start-up state
+
+drive becomes the nor2 of ft1 and gt1 in place of the inverter on ft1 (xf12 8 um in series with a new 8 um pfet xf17 on gt1, and a new 0.42 um nfet xf18 on gt1), and the slave pass gates xf9, xf10, xg9 and xg10 go from 0.84/1.26 to 1.26/1.89 um. The tx_predrv testbench now starts both slaves in the drive and odt pair, in which the unchanged cell gave 1245 ps of overlap at tt and 1308.5 ps at ss_cold. With the cell as it now stands:
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt | ss | ff | Budget |
+|---|---|---|---|---|---|---|---|---|
+| predrv_level_errors (of 78) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| predrv_delay_ps | 195.3 | 157.2 | 195.1 | 117.8 | 154.4 | 195.1 | 117.8 | 200 |
+| predrv_overlap_ps | 2.5 | 0 | 0 | 2.7 | 1.4 | 0 | 2.7 | 30 |
+| predrv_mode_delay_min_ps | 271.8 | 208.5 | 282.0 | 158.8 | 211.5 | 282.0 | 158.8 | above 0 |
+| predrv_mode_cut_ps | 89.0 | 63.8 | 91.8 | 72.9 | 57.9 | 91.8 | 72.9 | none |
+
+The mode changes reach the outputs 14 to 69 ps later than before at ss_cold. tx_edges at tt, ss and ff gave the pad edges and energy of the unchanged cell. The versions tried are in the tx_predrv design notes.
+
+### zq_cal input switches
+
+The six input switches change from sky130_fd_pr__nfet_01v8 2/0.15 um and sky130_fd_pr__pfet_01v8 4/0.15 um to sky130_fd_pr__nfet_01v8_lvt 2/0.15 um and sky130_fd_pr__pfet_01v8_lvt 8/0.35 um. The zq_cal testbench with the copy of the cell, nominal and over eight fixed-seed mismatch samples at ss_cold:
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt | ss | ff | ss_cold, 8 samples, before | ss_cold, 8 samples, after |
+|---|---|---|---|---|---|---|---|---|---|
+| zq_offset_mv | +0.13 | -0.01 | -0.10 | +1.12 | +0.21 | +0.03 | +0.86 | -5.32 to +0.35, one with no trip | -0.71 to +2.23 |
+| zq_settle_ns | 22 | 14 | 17 | 15 | 17 | 24 | 14 | 76 to 77 | 22 to 27 |
+| zq_pu_code, zq_pd_code | 46, 34 | 19, 27 | 34, 41 | 25, 26 | 28, 25 | 44, 54 | 15, 12 | 43 to 49, 30 to 37 | 43 to 46, 30 to 35 |
+
+Every run had one sign change in each phase and none with RZQ open. The limit of zq_offset_mv is ±5 mV.
+
 ## What was not run
 
-The crossings were run once each, with no mismatch samples, except the 20-sample run of the vref testbench at ff_hot with the rx_vref fix. resolve and the lane were not run at any crossing, so the resolve rows and the far-pad eye, PRBS and energy rows have no figure here. zq_cal, zq_comparator, rx_vref_dqs and rx_duty, with their testbenches, were left out. rx_vref_dqs has the same decoder as rx_vref, so it is likely to settle too slowly at ss_cold in the same way. No fix was run through resolve or the lane. The lane should be run again at every corner once the fixes are in the cells, because rx_preamp and tx_latch_mux set path delays that the lane's sampling point depends on, and resolve should be run again with the new rx_preamp loads.
+The crossings were run once each, with no mismatch samples, except the 20-sample run of the vref testbench at ff_hot with the rx_vref fix, the eight-sample runs of zq_cal at ss_cold before and after its fix, and 30 samples of duty_offset at ss_cold and ff_hot (cmp_offset_ui from -0.0055 to +0.0042, against ±0.01 UI). resolve and the lane were not run at any crossing, so the resolve rows and the far-pad eye, PRBS and energy rows have no figure here. zq_cal, zq_comparator, rx_vref_dqs and rx_duty were run on their shortest testbenches only, and the duty testbench, which holds rx_vref_dqs and rx_duty with the strobe path, was not run at any crossing. No fix was run through resolve or the lane, and the tx_predrv and zq_cal fixes were not run through the model bench, the pulse deck or lane_timing either. The lane should be run again at every corner once the fixes are in the cells, because rx_preamp and tx_latch_mux set path delays that the lane's sampling point depends on, and resolve should be run again with the new rx_preamp loads.

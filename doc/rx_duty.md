@@ -26,7 +26,7 @@ benches/vref_dqs.sp sets every code in turn and writes vref_dqs.dat (columns cod
 | search_step_mv, code 32 to 16 (mV) | 82.3 | 78.1 | 86.4 |
 | settle_fall_ns, settle_rise_ns (ns) | 203, 181 | 263, 237 | 153, 137 |
 
-These are from the schematic in `signoff sim build/cfg/duty.toml vref_dqs` at each corner. No mismatch run of the ladder has been made. The 400 ns that the logic allows each search step covers the ladder's 263 ns at ss and the filters' settling that follows it.
+These are from the schematic in `signoff sim build/cfg/duty.toml vref_dqs` at each corner. No mismatch run of the ladder has been made. The 400 ns that the logic allows each search step covers the ladder's 263 ns at ss and the filters' settling that follows it. At the crossed corners the same testbench gave settling times of 253 and 226 ns at ss, 1.71 V and 0 °C, the slowest crossing, and every step between 4.885 and 5.400 mV (Crossed corners page). The decoder's standard switch pfets, which were too slow in rx_vref at that crossing, stay well above threshold here because the taps lie above 0.7 VDDQ.
 
 ## Duty detector
 
@@ -90,7 +90,7 @@ All figures are from the schematics with estimated wire loads, by `signoff sim b
 
 The duty falls by about 0.009 UI a code near the balance at every corner (0.0088 UI from code 33 to 34 at tt). ripple_ui includes what is left of the release and is an upper bound on the ripple that the comparator sees. In the 60 ns check at tt the filtered difference at 55 ns lay 0.25 mV from its average over the strobe period before, so the ripple itself is far smaller than ripple_ui.
 
-benches/duty_offset.sp holds rx_duty's inputs at dc about VDD/2 and bisects their difference, so it gives the comparator's own offset without the strobe. It found the offset within 0.01 mV of zero at tt, ss and ff on nominal devices, and over 30 fixed-seed mismatch samples at tt a mean of -1.1 mV and a sigma of 2.8 mV (0.0016 UI), from -8.4 to +6.4 mV.
+benches/duty_offset.sp holds rx_duty's inputs at dc about VDD/2 and bisects their difference, so it gives the comparator's own offset without the strobe. It found the offset within 0.01 mV of zero at tt, ss and ff on nominal devices, and over 30 fixed-seed mismatch samples at tt a mean of -1.1 mV and a sigma of 2.8 mV (0.0016 UI), from -8.4 to +6.4 mV. Over 30 fixed-seed mismatch samples at the crossings it gave -0.0052 to +0.0042 UI (sigma 0.0019 UI) at ss, 1.71 V and 0 °C, and -0.0055 to +0.0042 UI (sigma 0.0019 UI) at ff, 1.71 V and 105 °C, inside the ±0.01 UI of the duty_offset_mm row.
 
 The trained threshold lands within one code of the trip point, so the duty error left after training is at most the trip offset plus one code of duty, about 0.010 UI at each corner here. With a comparator offset of three sigma (0.005 UI) and the 0.01 UI allowed between the filter taps and the slicers, the strobe duty after training stays near 0.025 UI against the 0.05 UI budget.
 

@@ -57,6 +57,8 @@ The mode pins are decoded and then retimed by two flip-flops on the rising edge 
 | 10 | odt | 0 | 0 |
 | 11 | off | 1 | 0 |
 
+The flip-flops have no reset. drive is the nor2 of the two slave nodes rather than the inverse of the drive slave alone, so the pair that the decode never sends (drive with odt), which the flip-flops can hold from power-up, reads as odt. A die therefore never turns on its pull-up and pull-down legs together, whatever the state of the flip-flops or the level of a stopped clock. Until clk800 runs, though, each die keeps whatever mode its flip-flops hold, so two dies can both start in drive. The first rising edge of clk800 loads the mode from the pins.
+
 The strobe instance must take clk800_q on its clock pins so that its mode changes land on the strobe half-cycle boundaries.
 
 ## Testbenches
@@ -65,7 +67,7 @@ Both testbenches feed every clock and data input from a 50 ohm source with 50 ps
 
 benches/tx_ser8.sp sends twelve words of PRBS7 and loads dout with the real tx_predrv in drive mode, its outputs loaded by 159 fF each. The reader takes the word at each capturing edge of clk200 from the cell pins and samples dout in the middle of each UI, placed from the clk800 edges and the median clock-to-out.
 
-benches/tx_predrv.sp drives din with a PRBS7 stream that moves 100 ps after each clk800 edge at the source, close to the serialiser output, and steps the mode through off, drive, odt, drive, 11, odt and off. The mode pins move 325 ps before a rising edge of clk800, so a path that is not retimed shows as a negative mode delay. The load is the real tx_drv with all legs enabled at code 32, its pad on 50 ohm to vddq and 200 fF.
+benches/tx_predrv.sp drives din with a PRBS7 stream that moves 100 ps after each clk800 edge at the source, close to the serialiser output, and steps the mode through off, drive, odt, drive, 11, odt and off. The mode pins move 325 ps before a rising edge of clk800, so a path that is not retimed shows as a negative mode delay. Both slaves start in the unused pair (drive with odt) by .ic, so predrv_overlap_ps shows a cell that lets that pair turn both sides on before the first clock edge. The load is the real tx_drv with all legs enabled at code 32, its pad on 50 ohm to vddq and 200 fF.
 
 | Figure | Meaning |
 |---|---|
@@ -85,7 +87,7 @@ benches/tx_predrv.sp drives din with a PRBS7 stream that moves 100 ps after each
 
 ## Results
 
-The figures below come from the schematics, with the tx_drv, tx_leg_pu and tx_leg_pd files present when the runs were made. tx_ser8 was checked on 96 bits at each corner.
+The figures below come from the schematics, with the tx_drv, tx_leg_pu and tx_leg_pd files present when the runs were made. tx_ser8 was checked on 96 bits at each corner. The predrv rows are from `signoff sim` runs of the tx_predrv testbench with the forced start, on tx_predrv with the nor2 on drive and the wider slave pass gates.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -95,13 +97,13 @@ The figures below come from the schematics, with the tx_drv, tx_leg_pu and tx_le
 | ser8_power_mw | 0.277 | 0.260 | 0.307 |
 | ser8_clock_power_mw | 0.258 | 0.236 | 0.285 |
 | predrv_level_errors (of 78 bits) | 0 | 0 | 0 |
-| predrv_delay_ps | 153.9 | 194.5 | 117.4 |
-| predrv_overlap_ps | 1.3 | 0 | 2.6 |
-| predrv_mode_delay_min_ps | 184.9 | 248.2 | 138.8 |
-| predrv_mode_cut_ps | 85.9 | 66.7 | 94.3 |
-| predrv_energy_pj_per_bit | 0.281 | 0.258 | 0.310 |
+| predrv_delay_ps | 154.4 | 195.1 | 117.8 |
+| predrv_overlap_ps | 1.4 | 0 | 2.7 |
+| predrv_mode_delay_ps, predrv_mode_delay_min_ps | 315.5, 211.5 | 404.9, 282.0 | 247.0, 158.8 |
+| predrv_mode_cut_ps | 57.9 | 91.8 | 72.9 |
+| predrv_energy_pj_per_bit | 0.282 | 0.258 | 0.310 |
 
 The latency is taken from clk200 at the tx_ser8 pin. That pin carries four cells, and its rising edge crosses VDD/2 between 50 and 90 ps after clk800 at ss, so the latency from the aligned clk800 edge is three UIs (1875 ps) plus the clock-to-out of the last stage. The ss clock-to-out leaves 4 ps of margin against the 150 ps limit.
 
 
-A mode change moves the outputs up to 95 ps away from the bit boundary seen in the testbench, which shortens or stretches the first or last bit of a burst by up to 15% of a UI. No bit or strobe half-cycle is lost.
+A mode change moves the outputs up to 92 ps away from the bit boundary seen in the testbench, which shortens or stretches the first or last bit of a burst by up to 15% of a UI. No bit or strobe half-cycle is lost.

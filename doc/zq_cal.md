@@ -12,7 +12,7 @@ The pull-up replica on the ZQ pad is enabled only in the pull-up phase and the i
 
 Half of VDDQ comes from eight identical res_high_po units (8 by 31 um, about 1.3 kohm each), two in series and two of those in parallel for each half, so the head resistance cancels in the ratio. A 2 pF MIM capacitor holds the reference, whose source resistance is about 0.65 kohm. The divider draws about 0.65 mA.
 
-Transmission gates select the ZQ pad or the inner node onto the comparator's signal input, and an equal gate that is always on passes the reference to the other input. Each comparator input carries 1 pF of MIM capacitance, so the kickback of a decision moves both inputs alike. The precharge at the falling edge of zq_clk lifts both inputs by about 100 mV at ss, and they recover together with a time constant of about 9 ns. The difference between them settles to within 0.5 mV of its final value 45 ns after the precharge at ss (up to 52 ns over the mismatch run), which sets the low phase of zq_clk.
+Transmission gates select the ZQ pad or the inner node onto the comparator's signal input, and an equal gate that is always on passes the reference to the other input. The six switch devices are low-threshold (nfet 2/0.15 um, pfet 8/0.35 um), because at half supply standard devices are close to threshold at 1.71 V and 0 °C on the slow corner. Each comparator input carries 1 pF of MIM capacitance, so the kickback of a decision moves both inputs alike. The precharge at the falling edge of zq_clk lifts both inputs by about 40 to 100 mV, and they recover together. After the step from code 31 to 32 the difference between them settles to within 0.5 mV of its final value in 24 ns at ss and 22 ns at ss and 0 °C, well inside the 80 ns low phase of zq_clk.
 
 ## Comparator
 
@@ -44,20 +44,20 @@ Every figure below is from the schematic in the zq_cal deck (signoff sim with -j
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| zq_offset_mv | -0.27 | +0.05 | +0.30 |
-| zq_pu_code, zq_pd_code | 28, 26 | 44, 54 | 15, 12 |
+| zq_offset_mv | +0.21 | +0.03 | +0.86 |
+| zq_pu_code, zq_pd_code | 28, 25 | 44, 54 | 15, 12 |
 | leg_table pu_code, pd_code | 26, 23 | 40, 49 | 13, 10 |
-| zq_pu_ohm_leg, zq_pd_ohm_leg (ohm) | 232.16, 232.20 | 228.44, 229.58 | 232.09, 233.53 |
-| zq_pu_ohm_drv, zq_pd_ohm_drv (ohm) | 34.09, 34.10 | 34.01, 34.18 | 33.86, 34.06 |
+| zq_pu_ohm_leg, zq_pd_ohm_leg (ohm) | 232.16, 235.38 | 228.44, 229.58 | 232.09, 233.53 |
+| zq_pu_ohm_drv, zq_pd_ohm_drv (ohm) | 34.09, 34.55 | 34.01, 34.18 | 33.86, 34.06 |
 | zq_pu_changes, zq_pd_changes, zq_open_changes | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
 | spare codes, pull-up low and high | 28, 35 | 44, 19 | 15, 48 |
-| spare codes, pull-down low and high | 26, 37 | 54, 9 | 12, 51 |
-| zq_settle_ns | 33 | 45 | 22 |
-| zq_idd_pu_ma, zq_idd_pd_ma | 4.48, 4.46 | 4.13, 4.17 | 4.88, 4.89 |
+| spare codes, pull-down low and high | 25, 38 | 54, 9 | 12, 51 |
+| zq_settle_ns | 17 | 24 | 14 |
+| zq_idd_pu_ma, zq_idd_pd_ma | 4.45, 4.47 | 4.13, 4.17 | 4.82, 4.89 |
 
 The seven-leg figures come out 0.1 to 0.4 ohm below 240/7 because the pull-up keeps its stronger code and the pull-down is trimmed against it. The leg_table codes sit two to five codes lower because they leave out the strap, which puts the driver 0.6 to 1.5 ohm above 240/7 (pu_ohm_drv and pd_ohm_drv on the tx_drv page).
 
-The fixed-seed mismatch run (signoff sim --samples 10 at ss, seeds 1 to 10) gave the figures below. Every sample had one sign change in each phase and none with RZQ open. The pull-down spreads more than the pull-up because it carries the mismatch between the two pull-up replicas as well as its own.
+The table is from the cell with the low-threshold switches. Before them, the same runs gave offsets of -0.27, +0.05 and +0.30 mV, the pull-down code 26 at tt and zq_settle_ns of 33, 45 and 22. The fixed-seed mismatch run below (signoff sim --samples 10 at ss, seeds 1 to 10) was made with the earlier standard switches. Eight samples at ss with the low-threshold switches (signoff sim --samples 8) gave zq_offset_mv from -0.80 to +1.89 mV (sigma 0.82 mV), zq_pu_code from 42 to 44, zq_pd_code from 52 to 55 and zq_settle_ns from 22 to 25. Every sample had one sign change in each phase and none with RZQ open. The pull-down spreads more than the pull-up because it carries the mismatch between the two pull-up replicas as well as its own.
 
 | Figure, 10 samples at ss | Lowest | Highest | Sigma |
 |---|---|---|---|

@@ -12,7 +12,22 @@ The fix widens the series pfets of the nor2 (xd3, xd4) from 0.84 to 1.68 um and 
 
 The tx_predrv run at ss_cold with the fix above gave predrv_overlap_ps of 1308.5, against 30 ps. The overlap is not a switching overlap. From the start of the run to the first rising edge of clk800 at 1.31 ns, pu_on_b is low and pd_on is high, because the operating point finds the drive flip-flop holding 1 and the odt_b flip-flop holding 0. The decode never sends that pair, but the flip-flops have no reset, so they can start in it. The unchanged cell starts the same way at ss_cold (its run stopped before printing the figure), while at the other corners the operating point lands on a legal state. On silicon the start-up state is random at every corner, so until clk800 runs the driver can join VDDQ to ground through both leg sets, about 26 mA at 1.71 V through the 34 ohm pull-up and the 34 ohm pull-down.
 
-This is not fixed. Two ways are open. The pull-down nand2 can take odt_b as a third input, so that the illegal pair reads as odt, but that adds a series device where predrv_delay_ps is already 194.9 at ss_cold against 200. Alternatively a reset can clear both flip-flops, which adds a port to the cell.
+Two ways were weighed. The pull-down nand2 could take odt_b as a third input, but that adds a series device where predrv_delay_ps is already 194.9 at ss_cold against 200. A reset could clear both flip-flops, but it adds a port. The fix does neither. drive is now the nor2 of the two slave nodes (ft1 and gt1), so odt clears drive and the unused pair reads as odt, and both slave pass gates are 1.5 times wider to carry the extra load. The tx_predrv testbench now starts both slaves in that pair with .ic, so the figure checks the start-up state at every corner. The versions tried and their figures are in the tx_predrv design notes (Both sides on from power-up).
+
+With the fix, the testbench gave the figures below (`signoff sim` on the cell as it now stands, schematic). The unchanged cell gave 1245 ps of overlap at tt from the same forced start.
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt | ss | ff | Budget |
+|---|---|---|---|---|---|---|---|---|
+| predrv_level_errors (of 78) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| predrv_delay_ps | 195.3 | 157.2 | 195.1 | 117.8 | 154.4 | 195.1 | 117.8 | 200 |
+| predrv_overlap_ps | 2.5 | 0 | 0 | 2.7 | 1.4 | 0 | 2.7 | 30 |
+| predrv_mode_delay_ps | 405.3 | 309.9 | 404.9 | 247.0 | 315.5 | 404.9 | 247.0 | none |
+| predrv_mode_delay_min_ps | 271.8 | 208.5 | 282.0 | 158.8 | 211.5 | 282.0 | 158.8 | above 0 |
+| predrv_mode_cut_ps | 89.0 | 63.8 | 91.8 | 72.9 | 57.9 | 91.8 | 72.9 | none |
+
+ss_rc_low repeats ss and ff_rc_high repeats ff, because nothing in the testbench follows the passive corners. The din path is untouched, so predrv_delay_ps moved by 0.6 ps at most. The mode changes arrive later than before (by 14 to 69 ps at ss_cold), and predrv_mode_cut_ps now runs from 58 to 92 ps. The tx_edges testbench with the fixed cell gave the pad edges and energy of the unchanged cell at tt, ss and ff (pad_fall_ps 68.4, 87.4 and 57.8). The lane, the pulse deck and lane_timing, which also hold tx_predrv, were not run with the fix.
+
+Until clk800 runs, each die still keeps whatever mode its flip-flops hold, so the two dies can both start in drive and fight each other through their own legs. Only the first clk800 edge, with the logic holding the mode pins at off, ends that.
 
 ## Serialiser clock-to-out over 150 ps at ss and 0 °C
 
@@ -48,3 +63,37 @@ At ss_rc_low (ss, 1.71 V, 105 °C, low resistors and capacitors) rx_preamp_ac ga
 ## Strobe duty error at ss with low resistors
 
 The same crossing gave a strobe_duty_error_ui of 0.054 in rx_path against 0.05, with every bit received. The duty error comes from the residual difference between the rising and falling pad edges in the pre-amplifier. At ss_rc_low the 16 fF MIM tail feed that pulls the falling edge along is at its low corner while the gain is at its lowest, which is the likely cause, although no run separated the two. With the longer loads of the gain fix the same testbench gave 0.0492 UI, which meets the budget with little margin.
+
+## ZQ comparator inputs slow to recover at ss and 0 °C
+
+zq_cal, zq_comparator, rx_vref_dqs and rx_duty were first run at the crossings with their shortest testbenches (zq_cal, vref_dqs, duty_offset), unchanged. Every row of the three testbenches was met. zq_cal at ss_cold gave zq_settle_ns of 77, against 45 at ss and the 80 ns low phase of zq_clk. A copy of the testbench that prints the two comparator inputs after the step from code 31 to 32 showed the cause. The precharge lifts refin to 918 mV, and 79 ns later it was still 10 mV above half supply (865 against 855 mV), while sense had settled within 40 ns. The input switches are transmission gates of standard devices at half supply, where at 1.71 V and 0 °C on the slow corner both the nfet and the pfet are close to threshold. The sense switch recovers faster in that step only because the pad sits 70 mV lower, where the nfet has more drive. Near the trip point both inputs sit at half supply, so the residual is common to both and the nominal offset stayed small (0.24 mV), but any mismatch between the two switches turns it into offset.
+
+Two copies were run at ss_cold with the probe testbench. Switches three times wider (6 and 12 um) gave 46 ns. Low-threshold switches (sky130_fd_pr__nfet_01v8_lvt 2/0.15 um, sky130_fd_pr__pfet_01v8_lvt 8/0.35 um) gave 22 ns, with refin within 0.2 mV of half supply at the decision, and are the fix. All six switches change, so the sense and reference paths stay alike.
+
+Eight fixed-seed mismatch samples of the zq_cal testbench at ss_cold (`signoff sim --samples 8`, schematic) show what the slow switches cost. With the standard switches zq_offset_mv ran from -5.32 to +0.35 mV, outside the 5 mV limit of the zq_offset row, and in sample 2 the ramp never changed the decision, so no offset was found. zq_settle_ns was 76 or 77 in every sample, close to the 79 ns that the figure can read at most. With the low-threshold switches the same samples gave offsets from -0.71 to +2.23 mV and zq_settle_ns from 22 to 27, with one sign change in each phase and none with RZQ open in every sample.
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt | ss | ff | Held to |
+|---|---|---|---|---|---|---|---|---|
+| zq_offset_mv, standard switches | +0.24 | -0.01 | -0.08 | +0.09 | -0.27 | +0.05 | +0.30 | ±5 mV (zq_offset row) |
+| zq_offset_mv, low-threshold switches | +0.13 | -0.01 | -0.10 | +1.12 | +0.21 | +0.03 | +0.86 | ±5 mV (zq_offset row) |
+| zq_settle_ns, standard switches | 77 | 22 | 36 | 25 | 33 | 45 | 22 | 80 ns low phase of zq_clk |
+| zq_settle_ns, low-threshold switches | 22 | 14 | 17 | 15 | 17 | 24 | 14 | 80 ns low phase of zq_clk |
+| zq_pu_code, zq_pd_code, low-threshold switches | 46, 34 | 19, 27 | 34, 41 | 25, 26 | 28, 25 | 44, 54 | 15, 12 | none |
+| zq_pu_ohm_drv, zq_pd_ohm_drv (ohm), low-threshold switches | 34.04, 34.04 | 34.13, 34.51 | 33.96, 33.97 | 34.17, 34.42 | 34.09, 34.55 | 34.01, 34.18 | 33.86, 34.06 | none |
+
+zq_pu_changes and zq_pd_changes were 1 and zq_open_changes 0 in every run, with either switch. The figures at tt, ss and ff with the standard switches are those of the zq_cal page before the change. The codes at the crossings did not move with the fix, while at tt the pull-down code went from 26 to 25. At ff and ff_rc_high the nominal offset grew by 0.56 and 1.03 mV, about two steps of the 0.45 mV ramp, which was not looked into further.
+
+## rx_vref_dqs and rx_duty at the crossings
+
+Neither needed a change. rx_vref_dqs carries rx_vref's decoder with the standard 6/0.15 um switch pfets, which were too slow in rx_vref at ss_cold. Its taps lie between 0.70 and 0.88 VDDQ rather than from 0.55 VDDQ, so the switch pfets see 1.2 to 1.5 V of source-to-gate voltage at 1.71 V and are well above threshold even on the slow corner at 0 °C. The vref_dqs testbench settled the 16-code first search step within 1 mV in 253 ns falling and 226 ns rising at ss_cold, slightly faster than at ss (263 and 237 ns), inside the 400 ns that the logic allows a search step with the filters' settling that follows. The figures of both testbenches (`signoff sim`, schematic, cells unchanged):
+
+| Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | Held to |
+|---|---|---|---|---|---|
+| vref_dqs codes, low_pct, high_pct | 64, 70.000, 88.000 | 64, 70.001, 88.001 | 64, 70.001, 88.001 | 64, 70.000, 88.000 | none |
+| vref_dqs step_min_mv | 4.886 | 4.885 | 4.886 | 5.400 | at least 1 (vref_dqs_monotonic row) |
+| vref_dqs step_max_mv | 4.886 | 4.886 | 4.886 | 5.400 | at most 6 (vref_dqs_step row) |
+| vref_dqs iddq_max_ua | 12.2 | 16.4 | 15.5 | 13.5 | none |
+| vref_dqs settle_fall_ns, settle_rise_ns | 253.1, 226.3 | 158.1, 141.5 | 162.3, 145.8 | 251.7, 225.1 | the ladder's share of 400 ns |
+| duty_offset cmp_offset_ui | +1.8e-6 | +1.8e-6 | -1.8e-6 | +1.6e-6 | ±0.01 (duty_offset_mm row, over mismatch) |
+
+The nominal comparator offset is the last step of the bisection, 3 uV, at every crossing. Thirty fixed-seed mismatch samples of duty_offset (`signoff sim --samples 30`) gave cmp_offset_ui from -0.0052 to +0.0042 (sigma 0.0019) at ss_cold and from -0.0055 to +0.0042 (sigma 0.0019) at ff_hot, against ±0.01 UI.

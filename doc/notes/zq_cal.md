@@ -23,3 +23,7 @@ With the 64/1 um input pair the precharge lifts both comparator inputs by about 
 ## Simulation time
 
 The deck first took about 95 CPU seconds at tt, with about 80 time points for every comparison. Feeding the codes through 50 ohm without bench inverters, changing the code on the falling clock edge so that each comparison has two edges instead of three, `.option bypass=1` and a 25 ns largest step cut this to about 60 CPU seconds on the shared machine. A larger trtol (20) saved another 20 % but moved the measured offset by one 0.45 mV ramp step at ss, so it is not used. The deck stays above the 30 s aim for a short bench. The 220 comparisons are what it costs, because every comparison needs a precharge and a decision edge, and the inactive replicas are still evaluated.
+
+## Input switches near threshold at ss and 0 °C
+
+At ss, 1.71 V and 0 °C the zq_cal deck gave zq_settle_ns of 77, and eight mismatch samples gave offsets down to -5.32 mV, with one sample whose ramp never changed the decision. The precharge kick on refin had not decayed by the decision (865 mV against 855 mV after 79 ns), because the transmission gates pass levels near half supply, where the standard nfet and pfet are both close to threshold on the slow corner when cold. The switches are now low-threshold devices (nfet_01v8_lvt 2/0.15 um, pfet_01v8_lvt 8/0.35 um), all six alike, which settle the same step in 22 ns and gave offsets from -0.71 to +2.23 mV over the same samples. Switches of three times the width with standard devices gave 46 ns. The figures at every corner are in the crossed corners design notes (ZQ comparator inputs slow to recover at ss and 0 °C).
