@@ -29,36 +29,39 @@ When the pad is above Vref, the first-stage tail follows the pad. A 16 fF MIM ca
 
 ## Matching and sampling
 
-The data path and the strobe path are the same circuits with the same loads up to the slicer pins, except for one aperture buffer in the data path. The clock wire across eight slices is estimated at 150 fF per phase and sits in the testbench, while rx_frontend carries a 150 fF MIM copy of it on each data net. The slicer decides where data_p and data_n cross, and the clocks are timed at mid-rail, so rx_level and rx_clkbuf are sized for nearly equal rise and fall times and the weak cross-coupled pair in rx_level aligns the two complementary edges.
+The data path and the strobe path are the same circuits with the same loads up to the slicer pins, except for one aperture buffer in the data path. The clock wire across eight slices is estimated at 150 fF per phase and sits in the testbench, while rx_frontend carries a 150 fF MIM copy of it on each data net. The slicer decides where data_p and data_n cross, and the clocks are timed at mid-rail, so the weak cross-coupled pair in rx_level aligns the two complementary edges. The comparator outputs inside rx_level rise on their PMOS mirrors faster than they fall, by 8 to 28 ps over the corners. The output inverters of rx_level therefore have a PMOS four times the NMOS, which raises their trip point into the middle of the comparator swing, so that each strobe clock stays high about as long as low. A difference between the high and low time of both clocks cannot be trained out by the strobe threshold, because rx_duty compares clk_e with clk_o.
 
-With rail-to-rail inputs the StrongARM decides well after its clock crosses mid-rail, because its integration phase lasts until one side has discharged. benches/rx_aperture.sp finds this aperture at 58 ps at tt, 85 ps at ss and 48 ps at ff. An extra rx_clkbuf between rx_level and each data buffer delays the data by about the same amount, and because it is the same cell, rx_level still drives exactly one rx_clkbuf input, as in rx_strobe. strobe_skew_ps therefore reads positive by design. The sampling instant, taken as the clock edge plus the aperture, then lies within 26 ps of the centre of the data eye at the slicer inputs for both slicers at every corner, where without the extra buffer it lay 53 to 91 ps late.
+With rail-to-rail inputs the StrongARM decides well after its clock crosses mid-rail, because its integration phase lasts until one side has discharged. benches/rx_aperture.sp finds this aperture at 58 ps at tt, 85 ps at ss and 48 ps at ff. An extra rx_clkbuf between rx_level and each data buffer delays the data by about the same amount, and because it is the same cell, rx_level still drives exactly one rx_clkbuf input, as in rx_strobe. strobe_skew_ps therefore reads positive by design. The sampling instant, taken as the clock edge plus the aperture, then lies 11 to 33 ps ahead of the centre of the data eye at the slicer inputs for both slicers at every corner, where without the extra buffer it lay 53 to 91 ps late.
 
 The DQS pad crosses 0.5 UI after the DQ pad, and the paths carry this offset to the slicers, so each slicer decides near the middle of the data eye at its inputs. With the testbench waveforms the nearest data crossing is at least 270 ps from every sampling instant. A data change after the decision cannot flip a regenerated StrongARM, and the SR latch holds q while the slicer precharges.
 
 ## Results
 
-All figures are from the schematics with estimated wire loads. benches/rx_path.sp compares 46 bits, which shows function but no error rate.
+All figures are from `signoff sim` runs of the schematics with estimated wire loads, benches/blocks.toml for the block testbenches and signoff/tayra.toml for resolve. benches/rx_path.sp compares 46 bits, which shows function but no error rate.
 
 | Figure | tt | ss | ff | Testbench |
 |---|---|---|---|---|
-| preamp_gain (worst over Vref) | 5.29 | 5.07 | 4.68 | benches/rx_preamp_ac.sp |
-| preamp_bw_ghz (worst over Vref) | 1.86 | 1.57 | 2.19 | benches/rx_preamp_ac.sp |
-| preamp_cin_ff | 25.9 | 27.4 | 24.3 | benches/rx_preamp_ac.sp |
-| preamp_offset_mv, sigma of 30 samples | 4.95 | 5.10 | not run | benches/rx_preamp_ac.sp |
+| preamp_gain (worst over Vref) | 6.58 | 6.32 | 5.82 | benches/rx_preamp_ac.sp |
+| preamp_bw_ghz (worst over Vref) | 1.62 | 1.37 | 1.91 | benches/rx_preamp_ac.sp |
+| preamp_cin_ff | 26.1 | 27.6 | 24.6 | benches/rx_preamp_ac.sp |
+| preamp_cin_ff, largest of 30 mismatch samples | 27.0 | 28.4 | not run | benches/rx_preamp_ac.sp |
+| preamp_offset_mv, sigma of 30 samples | 4.90 | 5.02 | not run | benches/rx_preamp_ac.sp |
 | rx_errors over 46 bits | 0 | 0 | 0 | benches/rx_path.sp |
-| strobe_skew_ps | +79.8 | +111.2 | +53.3 | benches/rx_path.sp |
+| strobe_skew_ps | +85.4 | +117.7 | +58.3 | benches/rx_path.sp |
 | slicer_aperture_ps | 57.7 | 85.2 | 47.6 | benches/rx_aperture.sp |
-| strobe_duty_error_ui | 0.039 | 0.033 | 0.039 | benches/rx_path.sp |
+| strobe_duty_error_ui | 0.037 | 0.032 | 0.038 | benches/rx_path.sp |
 | rx_current_ma | 1.25 | 1.24 | 1.27 | benches/rx_path.sp |
 | strobe_current_ma | 1.59 | 1.53 | 1.66 | benches/rx_path.sp |
-| t_resolve_ps | 144.9 | 203.7 | 108.2 | benches/resolve.sp |
+| t_resolve_ps | 144.1 | 200.3 | 108.1 | benches/resolve.sp |
 | wrong_decisions (of 12) | 0 | 0 | 0 | benches/resolve.sp |
-| t_resolve_ps, worst of 30 mismatch samples | not run | 240.2 | not run | benches/resolve.sp |
-| wrong_decisions over 30 mismatch samples | not run | 0 | not run | benches/resolve.sp |
+| t_resolve_ps, worst of 30 mismatch samples | 146.6 | 213.5 | 109.7 | benches/resolve.sp |
+| wrong_decisions over 30 mismatch samples | 0 | 0 | 0 | benches/resolve.sp |
 
 At 1.6 Gb/s and 1.8 V, rx_current_ma gives 1.4 pJ/bit at tt, and an eighth of rx_strobe gives 0.22 pJ/bit. The strobe current does not include the seven other slices on each phase, which draw their evaluation current from their own supplies.
 
 The duty error comes mostly from the residual difference between rising and falling pad edges in the pre-amplifier (20 to 25 ps between clk_e and clk_o). clk_o carries it in full, while the data crossing carries half of it, so slicer_o samples about 20 ps later in the eye than slicer_e. The MIM dummy wire also follows the capacitance corner while the testbench wire is a fixed 150 fF, which moves the data by about 5 ps against the clocks at ss and ff.
+
+strobe_duty_error_ui compares clk_e with clk_o and cannot see a stretch common to both clocks, and the symmetric bench strobe of benches/rx_path.sp is not the far-pad strobe. The common part was therefore measured on the far-pad strobe that the duty testbench records from the live chain, replayed through 18 ohm into rx_strobe with the eight-slice load and an ideal reference at the trained tap (own run with a deck outside the repository, schematic). The mean high time of clk_e and clk_o less 625 ps is +13.7 ps at ss (code 47), -1.4 ps at tt (code 40) and -15.3 ps at ff (code 34), so each clock's duty error from this source alone is at most 0.025 UI. The threshold moves clk_e and clk_o in opposite directions and trains out the rest. Whole lanes at ff and ss on a copy of benches/lane.sp without device bypass, whose operating point puts both references in place, gave a strobe_duty_error_ui of 0.026 and 0.027 UI on the trained codes (own runs, schematic, 256 bits).
 
 ## Testbenches
 
@@ -76,6 +79,6 @@ benches/resolve.sp drives the pad through 34 ohm at Vref +40 mV, steps it to -40
 
 Vref comes from a copy of the rx_vref string with the switches of fine and coarse lines 0, 4 and 7 (benches/vref_paths.spice), whose select lines are driven by testbench levels because the decoder is static at each code. The copy keeps 24 of the 296 transistors of rx_vref. benches/vref_paths.sp compares it with rx_vref at the three codes. The tap voltage agrees within 11 uV and the source resistance within 0.003 % at every corner, and the impedance above 200 MHz within 7 %. Between 1 and 200 MHz the copy reads up to 17 % high, because the junctions of the omitted switches along the string are missing. That band hardly acts within a 4.6 ns transient, and with the whole switch matrix in the copy the ss figure moved by 0.2 ps.
 
-Note that clk_e crosses mid-rail soon after the data crossing at the slicer inputs (117 to 132 ps later at tt, 54 to 69 ps at ss and 196 to 207 ps at ff), while clk_o samples data that settled about 700 ps earlier. In the link the clocks come about 0.5 UI less the aperture after the data crossing, so at ss the clk_e decisions here sit about 160 ps later in the data eye than in the link. They include part of the data path's settling and set the worst figure at ss. The worst mismatch sample (240.2 ps, sample 10) is such a decision, with its data crossing 29 ps after the clk_e edge, while slicer_o took 196 ps on the same sample.
+Note that clk_e crosses mid-rail soon after the data crossing at the slicer inputs (117 to 132 ps later at tt, 54 to 69 ps at ss and 196 to 207 ps at ff in a run before the output inverters of rx_level were widened, which moves the data crossing by a few ps), while clk_o samples data that settled about 700 ps earlier. In the link the clocks come about 0.5 UI less the aperture after the data crossing, so at ss the clk_e decisions here sit about 160 ps later in the data eye than in the link. They include part of the data path's settling and set the worst figure at ss. The worst mismatch sample at ss (sample 10, 213.5 ps) is such a decision. In an earlier run, which gave it 240.2 ps, its data crossed 29 ps after the clk_e edge, while slicer_o took 196 ps on the same sample.
 
 A run of benches/resolve.sp costs 8 CPU seconds at ss, 10 at tt and 12 at ff in ngspice (1,500 to 1,900 time points over the three 4.6 ns transients), and about 11 CPU seconds a sample in the 30-sample run at ss, signoff's own work included.

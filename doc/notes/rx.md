@@ -47,3 +47,56 @@ With the pad high at the start, the operating point put both SR latches at their
 ## Late clk_e decisions in the resolve testbench
 
 In the 30-sample mismatch run at ss (resolve deck, signoff sim, schematic) sample 10 gave 240.2 ps, within the 250 ps limit but well above the other 29 samples (198.6 to 230.4 ps). It is the -40 mV decision of slicer_e, whose data crossed at the slicer inputs 29 ps after its clock edge, while slicer_o decided the same sample in 196 ps. The testbench clocks are fixed sources, and at ss clk_e follows the nominal data crossing by only 54 to 69 ps, about 160 ps later in the data eye than the link places it. The figure therefore holds part of the data path's settling as well as the regeneration. About 55 ps more data delay would bring the crossing to the slicer's aperture and could turn the decision wrong. With the pad steps moved 163 ps earlier, which puts the data crossing about 0.5 UI less the aperture ahead of clk_e at ss, a copy of the deck gave 144.0, 197.6 and 107.7 ps at tt, ss and ff and 196.0 to 201.0 ps over the same 30 samples (signoff sim, schematic). The timing of the committed testbench was kept, so it is no easier than before, and the choice of the pad phase against the clocks is open.
+
+## Strobe duty at ff came from the lane's operating point
+
+In the sign-off lane at ff (dqs_vref_code 34) clk_e and clk_o were each far from an even duty, 0.19 and 0.16 UI, while at tt and ss they were within 0.026 UI. The cause is the operating point of the lane deck, not rx_strobe. With device bypass on, the operating point at ff fails dynamic gmin stepping, and true gmin stepping then ends at a point where every gate of both ladder decoders sits near 0.86 V and each ladder supply carries 160 mA. Both references start at 0.97 V, against 1.507 V for the strobe (code 34) and 1.43 V for DQ. The decoders recover within 1 ns, but the references recharge their decoupling through the ladder's source resistance, and after 30 ns the strobe reference was still at 1.26 V and the DQ reference at 1.31 V, with clk_e high for 867 to 1053 ps of each period. The runs were 30 ns copies of benches/lane.sp at ff on the sign-off codes (own runs, schematic). An operating point of the same deck without bypass and with default tolerances converged by dynamic gmin stepping with both references in place, and so did one with reltol 3e-3 and vntol 1e-4 but no bypass (by source stepping). In the 30 ns copy without bypass both clocks were then high 598 ps and low 652 ps in the last periods (0.043 UI each), the same as rx_strobe alone gives on the replayed far-pad strobe at that threshold (597.9 and 599.5 ps high). The lane deck needs an operating point without bypass.
+
+## Both strobe clocks high shorter than low
+
+The 0.043 UI left at ff is a stretch common to both clocks, so the threshold cannot train it out. It was measured on the far-pad strobe recorded by the duty testbench at each corner, replayed through 18 ohm into rx_strobe with the eight-slice load and an ideal reference at the trained tap (own deck, schematic). The common part, the mean high time of clk_e and clk_o less 625 ps, was -0.8 ps at ss (code 47), -13.5 ps at tt (code 40) and -26.3 ps at ff (code 34). Most of it comes from the comparator outputs of rx_level, which rise on the PMOS mirror 8 to 28 ps faster than they fall, so the falling clock edge after each pad edge leads the rising one. The PMOS of both output inverters of rx_level went from 3 to 4 um, which raises their trip point into the middle of the comparator swing. The common part is now +13.7, -1.4 and -15.3 ps (0.022, 0.002 and 0.025 UI) at ss, tt and ff.
+
+The spread of 25 to 30 ps between ss and ff did not narrow in any attempt, so the inverters were only centred. The same replay gave these common parts in ps:
+
+| Change to rx_level | ss | tt | ff |
+|---|---|---|---|
+| none (output PMOS 3 um) | -0.8 | -13.5 | -26.3 |
+| output PMOS 4 um (kept) | +13.7 | -1.4 | -15.3 |
+| output PMOS 4.5 um | +19.8 | +3.6 | -11.1 |
+| output PMOS 6 um | +35.3 | +15.7 | -1.5 |
+| output PMOS 4 um, cross-coupled PMOS 2 um | +17.0 | +1.5 | -11.8 |
+| cross-coupled pair 1.5 times wider | +0.2 | -11.7 | -23.3 |
+| cross-coupled pair twice as wide | +1.3 | -10.5 | -21.6 |
+| tail current 150 uA | +16.3 | -0.5 | -15.9 |
+| mirror PMOS 3 um | -11.0 | -21.7 | -33.1 |
+| mirror PMOS 1.5 um | +11.5 | -4.3 | -18.9 |
+| mirror PMOS 3 um, output PMOS 5 um | +10.8 | -4.1 | -17.5 |
+| comparator input pair 4 um | -4.7 | -15.9 | -27.9 |
+
+The 150 uA tail centres about as well as the wider PMOS but costs 0.1 mA more in each chain, so the PMOS was kept. The larger output PMOS also moves the rising clock edges about 6 ps earlier against the data crossing, so strobe_skew_ps in benches/rx_path.sp went from +79.2, +110.7 and +52.6 ps to +85.4, +117.7 and +58.3 ps at tt, ss and ff (signoff sim, schematic). t_resolve_ps in the resolve testbench is 144.1, 200.3 and 108.1 ps against 144, 202 and 108 ps in the sign-off run, and 197.8 to 213.5 ps over the 30 mismatch samples at ss against 198 to 220 ps, with no wrong decision.
+
+## Lanes at ff and ss with the references in place
+
+Whole lanes at ff and ss confirmed the two notes above. They ran a copy of benches/lane.sp without bypass (reltol 3e-3, vntol 1e-4) with the 4 um output inverters, on the codes of model-stage runs (pu 15, pd 12, vref 38 and dqs_vref 34 at ff, pu 44, pd 54, vref 38 and dqs_vref 47 at ss, where pu, pd and dqs_vref are those of the sign-off run), and lanemeas at the aperture of benches/rx_aperture.sp (47.6 and 85.2 ps). Both were own runs of 256 bits on the schematics, 1,839 CPU s at ff and 1,313 CPU s at ss. The operating points needed source stepping at ff and put both references in place at both corners.
+
+| Figure | ff, sign-off run | ff, own run | ss, sign-off run | ss, own run |
+|---|---|---|---|---|
+| prbs_errors in 256 bits | 0 | 0 | 0 | 0 |
+| strobe_duty_error_ui (clk_e, clk_o) | 0.19, 0.16 | 0.026, 0.025 | 0.007 | 0.027, 0.016 |
+| sample_offset_ui | -0.22 | -0.10 | -0.19 | -0.083 |
+| sample_margin_ui | -0.055 | 0.316 | 0.36 | 0.282 |
+| eye_width_ui, eye_height_mv | 0.84, 550 | 0.888, 549 | 0.78, 463 | 0.766, 461 |
+
+The mean high time of the two clocks in the last periods was 15.8 ps short of 625 ps at ff and 13 ps over it at ss, as the replay gave. The duty error at ss rose with the wider inverters, as the replay predicted, and stays within 0.05 UI. The lanemeas of these runs takes the aperture as an input and places the sampler from it, which the one of the sign-off run did not, so the offsets and margins of the two columns are not measured alike. The ff margin of the sign-off run is nevertheless explained by the references, which were still charging from 0.97 V and moved the DQ threshold and the strobe threshold through the run. With both in place the margin at ff is the largest of the two corners, so it does not follow from the data path against the clock path.
+
+## Pad steps of 10 and 20 mV not decided in time
+
+A copy of benches/slicer.sp with the internal nodes saved (own run, schematic, code 36) shows where the time goes at small overdrive. At tt a step of +10 mV, 700 ps before the clock, gives 65 mV between the pre-amplifier outputs, and the comparators of rx_level, whose gain at that input is only about 7, move cmpa from 0.61 to 1.05 V and cmpb from 1.37 to 0.67 V. Their outputs pass the inverters' trip point slowly, so level_p crosses mid-rail about 680 ps after the pad step and the data crossing comes about 240 ps after the clock edge, and the slicer takes the old state. With output PMOS of 3 um the same deck decided 20 mV in 165.4 ps at tt and 111.0 ps at ff and missed it at ss, and missed 10 mV and below at every corner. With 4 um it decides 20 mV in 148.6 ps at tt and 110.1 ps at ff and still misses 20 mV at ss and 10 mV everywhere. Three attempts on top of the 4 um inverters did not recover 10 mV at tt:
+
+| Attempt | 10 mV at tt | 20 mV at tt |
+|---|---|---|
+| rx_level mirror PMOS 4/0.3 um for more comparator gain | missed | missed, and 40 mV too |
+| rx_level input pair 4/0.3 um | missed | missed |
+| rx_preamp loads 4 um long instead of 3.5 um (gain about 1.3 times) | missed | 144.1 ps |
+
+The longer mirror and input devices slow the comparator more than they add gain. Longer loads cost bandwidth that ss cannot spare (1.37 GHz against the 1.2 GHz budget with 3.5 um), so none of these was kept.
