@@ -266,6 +266,8 @@ int main(int argc, char **argv)
         out << "model_eye_height_mv = " << 1e3 * eye.height_v << "\n";
         out << "model_eye_bits = " << eye.bits << "\n";
         out << "model_sample_offset_ui = " << offset << "\n";
+        out << "model_sample_offset_even_ui = " << even << "\n";
+        out << "model_sample_offset_odd_ui = " << odd << "\n";
         out << "model_training_bits = " << training.bits << "\n";
         out << "model_late_decisions = " << training.late << "\n";
         out << "model_training_cpu_s = " << training.cpu_s << "\n";

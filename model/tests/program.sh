@@ -20,7 +20,8 @@ figure() {
 # normal run
 if "$bin" "$corner" --run "$run" >"$run/out.txt" 2>"$run/err.txt"; then
     [ "$(figure zq_open_flag)" = 1 ] || fail "zq_open_flag is not 1"
-    for name in training_us zq_open_flag_us vref_margin_mv model_eye_height_mv model_sample_offset_ui; do
+    for name in training_us zq_open_flag_us vref_margin_mv model_eye_height_mv model_sample_offset_ui model_sample_offset_even_ui \
+        model_sample_offset_odd_ui; do
         [ -n "$(figure $name)" ] || fail "$name missing"
     done
     awk -v h="$(figure model_eye_height_mv)" 'BEGIN { exit !(h > 400 && h < 650) }' || fail "eye height $(figure model_eye_height_mv) mV"

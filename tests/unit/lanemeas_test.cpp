@@ -226,9 +226,10 @@ std::string write(const std::string &name, const std::string &text)
     return path.string();
 }
 
-std::vector<std::string> arguments(const std::string &waves, const std::string &bits)
+std::vector<std::string> arguments(const std::string &waves, const std::string &bits,
+                                   const std::string &aperture = "0")
 {
-    return {"--waves", waves, "--bits", bits, "--ui", "625e-12", "--vdd", "1.8",
+    return {"--waves", waves, "--bits", bits, "--ui", "625e-12", "--vdd", "1.8", "--aperture", aperture,
             "--skip", "16", "--lag-max", "63", "--min-bits", "254",
             "--pad", "v(pad)", "--vref", "v(vref)", "--q-even", "v(q_e)", "--q-odd", "v(q_o)",
             "--clk-even", "v(clk_e)", "--clk-odd", "v(clk_o)", "--slicer-p", "v(dp)", "--slicer-n", "v(dn)",
@@ -248,11 +249,11 @@ Outcome run(const std::vector<std::string> &args)
     return {run_lanemeas(args, out, err), out.str(), {}};
 }
 
-Outcome run_lane(const Lane &lane, const std::string &name)
+Outcome run_lane(const Lane &lane, const std::string &name, const std::string &aperture = "0")
 {
     auto waves = write(name + ".dat", lane.text());
     auto bits = write(name + ".txt", bits_text(lane.sent));
-    auto outcome = run(arguments(waves, bits));
+    auto outcome = run(arguments(waves, bits, aperture));
     check::that(outcome.status == 0, name + ": lanemeas failed");
     std::istringstream lines(outcome.out);
     std::string line;
@@ -411,13 +412,45 @@ TEST(data_delay_and_sampling_offset_have_the_right_sign)
                 edges.push_back({centre + shift, k % 2, 0});
             }
             edges[3].time += 10e-12;
-            auto offset = sample_offset(edges, delay, eye, ui);
+            auto offset = sample_offset(edges, delay, 0, eye, ui);
             check::near(offset.even, shift / ui, 0.001, "even offset");
             check::near(offset.odd, (shift + 2e-12) / ui, 0.001, "odd offset, one of five edges 10 ps later");
             check::near(offset.margin, (262.5e-12 - std::fabs(shift) - (shift > 0 ? 10e-12 : 0)) / ui, 0.002,
                         "margin to the nearer edge");
         }
     }
+}
+
+TEST(aperture_moves_the_sampling_instant_later)
+{
+    Line pad;
+    pad.bits = stream_with(prbs7(272), 5, 8);
+    pad.rise = 200e-12;
+    auto time = grid(pad.origin + 290 * ui, 3.125e-12);
+    double vref = pad.low + 0.75 * (pad.high - pad.low);
+    auto eye = far_pad_eye(time, sample(time, pad), vref, prbs7(272), ui, 16, 63, 200, 0);
+
+    // clock edges that cross VDD/2 exactly at the eye centre behind a 187.5 ps data path
+    double delay = 187.5e-12;
+    std::vector<Decision> edges;
+    for (int k = 30; k < 40; ++k)
+        edges.push_back({pad.origin + (k + 0.5) * ui + delay, k % 2, 0});
+
+    auto centred = sample_offset(edges, delay, 0, eye, ui);
+    check::near(centred.worst, 0, 0.001, "no aperture, no offset");
+    auto late = sample_offset(edges, delay, 70e-12, eye, ui);
+    check::near(late.even, 0.112, 0.001, "even slicer late by the aperture");
+    check::near(late.odd, 0.112, 0.001, "odd slicer late by the aperture");
+    check::near(late.margin, (262.5e-12 - 70e-12) / ui, 0.002, "margin to the right edge");
+    auto early = sample_offset(edges, delay, -70e-12, eye, ui);
+    check::near(early.worst, -0.112, 0.001, "a negative aperture samples early");
+
+    // the aperture and the data delay move the instant in opposite directions
+    auto both = sample_offset(edges, delay + 70e-12, 70e-12, eye, ui);
+    check::near(both.worst, 0, 0.001, "a data path longer by the aperture cancels it");
+
+    check::throws<MeasureError>([&] { sample_offset(edges, delay, ui, eye, ui); }, "aperture of a whole UI");
+    check::throws<MeasureError>([&] { sample_offset(edges, delay, std::nan(""), eye, ui); }, "aperture not a number");
 }
 
 TEST(data_delay_refuses_a_path_slower_than_one_ui)
@@ -444,7 +477,7 @@ TEST(sampling_outside_the_eye_gives_negative_margin)
     double vref = pad.low + 0.75 * (pad.high - pad.low);
     auto eye = far_pad_eye(time, sample(time, pad), vref, prbs7(272), ui, 16, 63, 200, 0);
     std::vector<Decision> edges{{pad.origin + 40.5 * ui + 300e-12, 0, 0}, {pad.origin + 41.5 * ui, 1, 0}};
-    auto offset = sample_offset(edges, 0, eye, ui);
+    auto offset = sample_offset(edges, 0, 0, eye, ui);
     check::near(offset.margin, -37.5e-12 / ui, 0.002, "late beyond the right edge");
     check::near(offset.worst, 300e-12 / ui, 0.002, "worst is the late slicer");
 }
@@ -457,7 +490,7 @@ TEST(offset_wraps_at_half_a_ui)
     eye.right = ui;
     std::vector<Decision> edges{{10.99 * ui, 0, 0}, {11.01 * ui, 0, 0},
                                 {ui / 2 + 0.1 * ui, 1, 0}};
-    auto offset = sample_offset(edges, 0, eye, ui);
+    auto offset = sample_offset(edges, 0, 0, eye, ui);
     check::that(std::fabs(offset.even) > 0.45, "edges either side of the wrap average to the wrap");
 }
 
@@ -569,6 +602,24 @@ TEST(whole_lane_picks_the_worse_slicer_in_both_orders)
     check::near(second.at("strobe_duty_error_ui"), 0.04, 1e-6, "odd duty is worse");
 }
 
+TEST(whole_lane_adds_the_aperture_to_each_slicer)
+{
+    Lane lane;
+    lane.even_shift = 30e-12;
+    lane.odd_shift = -50e-12;
+    auto figures = run_lane(lane, "aperture", "40e-12").figures;
+    check::near(figures.at("sample_aperture_ps"), 40, 1e-9, "aperture echoed");
+    check::near(figures.at("data_delay_ps"), 187.5, 0.01, "data delay unchanged");
+    check::near(figures.at("sample_offset_even_ui"), 0.112, 0.002, "even later by 40 ps");
+    check::near(figures.at("sample_offset_odd_ui"), -0.016, 0.002, "odd later by 40 ps");
+    check::near(figures.at("sample_offset_ui"), 0.112, 0.002, "worst is now even");
+    check::near(figures.at("sample_margin_ui"), (262.5 - 70) / 625, 0.002, "margin of the late even slicer");
+
+    auto early = run_lane(lane, "aperture_early", "-40e-12").figures;
+    check::near(early.at("sample_offset_even_ui"), -0.016, 0.002, "even earlier by 40 ps");
+    check::near(early.at("sample_offset_ui"), -0.144, 0.002, "worst is odd, earlier by 40 ps");
+}
+
 TEST(whole_lane_shows_a_factor_of_two)
 {
     Lane lane;
@@ -603,7 +654,7 @@ TEST(bad_inputs_fail_without_figures)
     fails(arguments(waves, scratch().string() + "/missing.txt"), "missing bits");
 
     auto missing_vector = arguments(waves, bits);
-    missing_vector[15] = "v(pad_x)";
+    missing_vector[17] = "v(pad_x)";
     fails(missing_vector, "missing vector");
 
     auto missing_current = arguments(waves, bits);
@@ -622,7 +673,7 @@ TEST(bad_inputs_fail_without_figures)
     fails(arguments(write("short.dat", truncated), bits), "record too short for the bits asked");
 
     auto too_many = arguments(waves, bits);
-    too_many[13] = "300";
+    too_many[15] = "300";
     fails(too_many, "more bits asked than sent");
 
     Lane sinking;
@@ -630,13 +681,19 @@ TEST(bad_inputs_fail_without_figures)
     fails(arguments(write("sinking.dat", sinking.text()), bits), "negative energy");
 
     auto wide = arguments(waves, bits);
-    wide[11] = "64";
+    wide[13] = "64";
     fails(wide, "lag range as long as the PRBS7 period");
 
     auto dead = lane;
     dead.odd_high = 0;
     dead.clock_edge = 0;
     fails(arguments(write("dead.dat", dead.text()), bits), "dead odd clock");
+
+    auto no_aperture = arguments(waves, bits);
+    no_aperture.erase(no_aperture.begin() + 8, no_aperture.begin() + 10);
+    fails(no_aperture, "no aperture");
+    fails(arguments(waves, bits, "40ps"), "aperture with a unit");
+    fails(arguments(waves, bits, "625e-12"), "aperture of a whole UI");
 
     auto unknown = arguments(waves, bits);
     unknown.push_back("--colour");

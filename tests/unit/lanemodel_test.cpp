@@ -1,6 +1,7 @@
 #include "../../tools/lanemodel/agreement.hpp"
 #include "check.hpp"
 
+#include <cmath>
 #include <sstream>
 
 using tayra::FigureError;
@@ -30,6 +31,22 @@ check::Register orders("both orders are positive and taken on the lane's eye", [
 check::Register closed("a closed transistor eye has no relative error", [] {
     check::throws<FigureError>([] { tayra::eye_height_error_pct(300, 0); }, "zero eye");
     check::throws<FigureError>([] { tayra::eye_height_error_pct(300, -5); }, "negative eye");
+});
+
+check::Register offset_known("a model 0.03 UI later than the lane on both slicers", [] {
+    check::near(tayra::sample_offset_error_ui(-0.05, -0.04, -0.08, -0.07), 0.03, 1e-12, "model later");
+    check::near(tayra::sample_offset_error_ui(-0.08, -0.07, -0.05, -0.04), -0.03, 1e-12, "model earlier");
+});
+
+check::Register offset_worst("the slicer that differs more, in both orders", [] {
+    check::near(tayra::sample_offset_error_ui(0.10, -0.02, 0.02, -0.01), 0.08, 1e-12, "even differs more");
+    check::near(tayra::sample_offset_error_ui(-0.02, 0.10, -0.01, 0.02), 0.08, 1e-12, "odd differs more");
+    check::near(tayra::sample_offset_error_ui(-0.02, -0.10, -0.01, 0.02), -0.12, 1e-12, "sign kept");
+});
+
+check::Register offset_wrap("offsets either side of the wrap are close", [] {
+    check::near(tayra::sample_offset_error_ui(0.49, 0, -0.49, 0), -0.02, 1e-12, "across the wrap");
+    check::throws<FigureError>([] { tayra::sample_offset_error_ui(0, std::nan(""), 0, 0); }, "not a number");
 });
 
 check::Register figures("figures are read by name", [] {

@@ -18,7 +18,7 @@ namespace {
 
 const char *usage_text = R"(usage: lanemeas --waves FILE --bits FILE --ui SECONDS --vdd VOLTS
                 --pad VEC --vref VEC --q-even VEC --q-odd VEC --clk-even VEC --clk-odd VEC
-                --slicer-p VEC --slicer-n VEC [options]
+                --slicer-p VEC --slicer-n VEC --aperture SECONDS [options]
 
 Reads a lane record written by ngspice wrdata (with wr_singlescale and wr_vecnames)
 and the bits sent, and prints one figure a line on stdout. Any input that cannot be
@@ -38,6 +38,9 @@ required
   --clk-odd VEC        odd slicer clock
   --slicer-p VEC       slicer data input, positive side
   --slicer-n VEC       slicer data input, negative side
+  --aperture SECONDS   time after its clock crosses VDD/2 at which a slicer takes
+                       its data, positive when later (aperture_ps of the path
+                       deck at the same corner)
 
 options
   --skip N             sent bits left out of the compare and the eye (default 0)
@@ -73,7 +76,7 @@ struct Options {
 };
 
 const char *required[] = {"waves", "bits", "ui", "vdd", "pad", "vref", "q-even", "q-odd",
-                          "clk-even", "clk-odd", "slicer-p", "slicer-n"};
+                          "clk-even", "clk-odd", "slicer-p", "slicer-n", "aperture"};
 const char *optional[] = {"skip", "lag-max", "min-bits", "start"};
 
 double parse_number(const std::string &text, const std::string &what)
@@ -215,6 +218,7 @@ Figures measure(const Options &options, std::ostream &err)
 
     double ui = parse_number(values.at("ui"), "--ui");
     double vdd = parse_number(values.at("vdd"), "--vdd");
+    double aperture = parse_number(values.at("aperture"), "--aperture");
     std::size_t skip = parse_count(value_or("skip", "0"), "--skip");
     long lag_max = parse_count(value_or("lag-max", "63"), "--lag-max");
     std::size_t min_bits = parse_count(value_or("min-bits", "1"), "--min-bits");
@@ -222,6 +226,8 @@ Figures measure(const Options &options, std::ostream &err)
                                          : -std::numeric_limits<double>::infinity();
     if (!(ui > 0) || !(vdd > 0))
         throw UsageError("--ui and --vdd must be positive");
+    if (!(std::fabs(aperture) < ui))
+        throw UsageError("--aperture must lie within one UI of the clock edge");
     if (lag_max > 63)
         throw UsageError("--lag-max is at most 63, because PRBS7 repeats every 127 bits");
     if (min_bits < 1)
@@ -278,8 +284,9 @@ Figures measure(const Options &options, std::ostream &err)
 
     // sampling offset
     double delay = data_delay(time, pad, vref_level, slicer_p, slicer_n, ui, start);
-    auto offset = sample_offset(compare.compared, delay, eye, ui);
+    auto offset = sample_offset(compare.compared, delay, aperture, eye, ui);
     figures.add("data_delay_ps", delay * 1e12);
+    figures.add("sample_aperture_ps", aperture * 1e12);
     figures.add("sample_offset_even_ui", offset.even);
     figures.add("sample_offset_odd_ui", offset.odd);
     figures.add("sample_offset_ui", offset.worst);

@@ -334,18 +334,20 @@ double data_delay(const std::vector<double> &time, const std::vector<double> &pa
     return sum / matched;
 }
 
-SampleOffset sample_offset(const std::vector<Decision> &edges, double delay, const Eye &eye,
-                           double ui)
+SampleOffset sample_offset(const std::vector<Decision> &edges, double delay, double aperture,
+                           const Eye &eye, double ui)
 {
     if (!(ui > 0))
         throw MeasureError("sampling offset: UI must be positive");
+    if (!std::isfinite(aperture) || !(std::fabs(aperture) < ui))
+        throw MeasureError("sampling offset: the aperture must lie within one UI of the clock edge");
     Phasor phasors[2];
     SampleOffset result;
     result.margin = std::numeric_limits<double>::infinity();
     for (const auto &edge : edges) {
         if (edge.slicer != 0 && edge.slicer != 1)
             throw MeasureError("sampling offset: unknown slicer");
-        double offset = wrap_cycle((edge.time - delay - eye.phase - eye.centre) / ui);
+        double offset = wrap_cycle((edge.time + aperture - delay - eye.phase - eye.centre) / ui);
         phasors[edge.slicer].add(offset);
         double position = eye.centre + offset * ui;
         double margin = std::min(position - eye.left, eye.right - position) / ui;

@@ -84,8 +84,10 @@ struct SampleOffset {
     double margin = 0;
 };
 
-SampleOffset sample_offset(const std::vector<Decision> &edges, double delay, const Eye &eye,
-                           double ui);
+// A slicer takes its data an aperture after its clock crosses VDD/2, so each edge is moved by the
+// aperture before the data delay refers it to the pad.
+SampleOffset sample_offset(const std::vector<Decision> &edges, double delay, double aperture,
+                           const Eye &eye, double ui);
 
 struct Duty {
     double high = 0;

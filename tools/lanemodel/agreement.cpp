@@ -46,4 +46,16 @@ double eye_height_error_pct(double model_mv, double lane_mv)
     return 100 * std::fabs(model_mv - lane_mv) / lane_mv;
 }
 
+double sample_offset_error_ui(double model_even, double model_odd, double lane_even, double lane_odd)
+{
+    for (double value : {model_even, model_odd, lane_even, lane_odd}) {
+        if (!std::isfinite(value))
+            throw FigureError("sampling offsets must be finite");
+    }
+    auto wrapped = [](double x) { return x - std::floor(x + 0.5); };
+    double even = wrapped(model_even - lane_even);
+    double odd = wrapped(model_odd - lane_odd);
+    return std::fabs(odd) > std::fabs(even) ? odd : even;
+}
+
 }

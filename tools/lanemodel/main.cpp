@@ -37,9 +37,15 @@ int main(int argc, char **argv)
         double model_mv = tayra::figure(model, "model_eye_height_mv", argv[2]);
         double model_offset = tayra::figure(model, "model_sample_offset_ui", argv[2]);
         tayra::figure(lane, "sample_offset_ui", argv[1]);
+        double model_even = tayra::figure(model, "model_sample_offset_even_ui", argv[2]);
+        double model_odd = tayra::figure(model, "model_sample_offset_odd_ui", argv[2]);
+        double lane_even = tayra::figure(lane, "sample_offset_even_ui", argv[1]);
+        double lane_odd = tayra::figure(lane, "sample_offset_odd_ui", argv[1]);
+        double offset_error = tayra::sample_offset_error_ui(model_even, model_odd, lane_even, lane_odd);
         std::printf("eye_height_error_pct = %.2f\n", tayra::eye_height_error_pct(model_mv, lane_mv));
         std::printf("model_eye_height_mv = %.1f\n", model_mv);
         std::printf("model_sample_offset_ui = %.4f\n", model_offset);
+        std::printf("sample_offset_error_ui = %.4f\n", offset_error);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "lanemodel: %s\n", error.what());
         return 1;

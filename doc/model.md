@@ -42,7 +42,7 @@ A slicer samples the pad at
 
 t_sample = t_clock + aperture_ps − data_delay_ps,
 
-so a slower data path samples an earlier part of the pad waveform. clk_e samples the even bits of each byte and clk_o the odd ones. A decision is one when the pad, plus pre-amplifier noise, lies above Vref plus the slicer's offset. When the slicer table gives a clock-to-output longer than 1.5 UI at that overdrive (interpolated in the logarithm of the overdrive and extrapolated below the table), the slicer keeps its previous decision and the decision is counted as late.
+so a slower data path samples an earlier part of the pad waveform. aperture_ps is the skew between the data crossing at the slicer inputs and the clock's VDD/2 crossing at which the path deck's decision flips, positive when the slicer takes data that crosses after its clock edge. The lane's sample_offset_ui adds the same aperture to its clock edges, so the two offsets compare the same instant. clk_e samples the even bits of each byte and clk_o the odd ones. A decision is one when the pad, plus pre-amplifier noise, lies above Vref plus the slicer's offset. When the slicer table gives a clock-to-output longer than 1.5 UI at that overdrive (interpolated in the logarithm of the overdrive and extrapolated below the table), the slicer keeps its previous decision and the decision is counted as late.
 
 ## Deserialiser and analog decisions
 
@@ -112,6 +112,7 @@ The program runs training from reset (rst_n released after 100 ns on both dies) 
 | vref_margin_ab_mv, vref_margin_ba_mv, vref_margin_mv | margin from die A to B, from B to A, and the smaller (an estimate) |
 | model_eye_height_mv, model_eye_bits | far-pad eye with noise off and the bits folded into it |
 | model_sample_offset_ui | the model's sampling offset |
+| model_sample_offset_even_ui, model_sample_offset_odd_ui | the sampling offset of clk_e and of clk_o |
 | model_training_bits, model_late_decisions | decisions made in the training run over all lanes of both dies, and how many were late |
 | model_training_cpu_s, model_bits_per_cpu_s | CPU time of the training run and decisions per CPU second |
 | model_line_bits_per_cpu_s | decisions per CPU second with PRBS senders (with --speed-us) |
@@ -142,6 +143,7 @@ The unit tests run on tables of known shape: a corner built in the test with rec
 | margin contour | the eye edges with no noise, in both orders of unequal levels, and 6.937 sigma for one bit of each value at 1e-12 |
 | worst slicer margin | the slicer whose offset brings Vref nearest a contour, with two unequal offsets in both orders and on either side, and a weaker driver's zeros |
 | sampler placement | 735 ps after the launch for the rectangle corner, clk_e early and clk_o late by e/2 UI, a data delay that moves the sample earlier, and through the link no errors with the DQ 250 ps late and errors with it 350 ps early, and errors on clk_e alone when a 0.24 UI duty error moves it out of a late eye |
+| sampler through the link | errors start within 10 ps of where the bit's ends pass the sampling instant, at either end, for apertures of 20, 80 and -40 ps and for a data or clock path 60 ps longer |
 | zq_cmp and duty_hi | each die's own codes, the trip moving with the replica in both directions, the trip offset's sign and a swapped comparator |
 | ladder settling | no error 150 ns after Vref moves below the zero level, errors by 400 ns |
 
