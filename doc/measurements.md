@@ -19,6 +19,7 @@ The transistor lane is judged from one ngspice record. The lane deck (benches/la
 | sample_offset_even_ui, sample_offset_odd_ui | UI | mean sampling instant of each slicer against the eye centre |
 | sample_offset_ui | UI | the one of the two with the larger magnitude, signed |
 | sample_margin_ui | UI | smallest distance from a sampling instant to the nearer eye edge |
+| sample_aperture_ps | ps | aperture added to every clock edge |
 | strobe_duty_even_ui, strobe_duty_odd_ui | UI | duty-cycle error of each slicer clock |
 | strobe_duty_error_ui | UI | the larger of the two |
 | energy_NAME_pj_per_bit | pJ/bit | energy of one supply source per bit |
@@ -61,7 +62,7 @@ eye_height_mv is the largest height over the bins. The eye centre is the middle 
 
 The data-path delay is the mean time from a crossing of the pad through Vref to the next crossing of slicer-p minus slicer-n through zero in the same direction, taken only when that crossing follows within one UI. The run fails when fewer than half of the pad crossings find one, because a path slower than about one UI would otherwise read short.
 
-The clock edges that made the compared bits are referred to the pad by subtracting the data-path delay. The offset of each is its referred time less the eye centre, wrapped into [-0.5, 0.5) UI. The offset of a slicer is the circular mean over its own edges, to avoid a mean near zero for a sampler that sits on the eye edge and wraps. sample_margin_ui is the smallest distance over all those edges from the referred instant to the nearer eye edge, and it is negative outside the eye. With a closed eye the margin is the largest offset magnitude, negated.
+Each clock edge that made a compared bit is first moved later by the slicer aperture (`--aperture`, aperture_ps of the path deck at the same corner), because the slicer takes its data that long after its clock crosses VDD/2, and is then referred to the pad by subtracting the data-path delay. The offset of each is its referred time less the eye centre, wrapped into [-0.5, 0.5) UI. The offset of a slicer is the circular mean over its own edges, to avoid a mean near zero for a sampler that sits on the eye edge and wraps. sample_margin_ui is the smallest distance over all those edges from the referred instant to the nearer eye edge, and it is negative outside the eye. With a closed eye the margin is the largest offset magnitude, negated.
 
 ## Strobe duty error
 
@@ -95,5 +96,6 @@ An option that is unknown, repeated, missing or out of range exits with status 2
 | eye_height_error_pct | % | 100 times the magnitude of model_eye_height_mv less eye_height_mv, over eye_height_mv |
 | model_eye_height_mv | mV | the model's far-pad eye height |
 | model_sample_offset_ui | UI | the model's sampling offset, signed as sample_offset_ui |
+| sample_offset_error_ui | UI | the model's sampling offset less the lane's, for the slicer where they differ more, signed |
 
 The error is taken on the transistor eye, so a model 20 % high and one 20 % low against the same lane give the same figure. The run fails, printing nothing, when a file cannot be read, a line is not a figure, eye_height_mv, sample_offset_ui, model_eye_height_mv or model_sample_offset_ui is missing or not finite, or the transistor eye is closed (eye_height_mv at or below zero), because a closed eye has no relative error.
