@@ -46,7 +46,7 @@ so a slower data path samples an earlier part of the pad waveform. aperture_ps i
 
 ## Deserialiser and analog decisions
 
-clk_e is divided by four into des_clk, whose phase can be set by a hook. des_data takes the last eight decisions of the logic's lane on the falling edge of des_clk, with des_data[0] the earliest, and the logic takes it on the rising edge. The divider stops with the strobe.
+des_data loads the last eight decisions of the logic's lane on every fourth clk_e edge, with des_data[0] the earliest, and des_clk, clk_o divided by four, rises one UI after each load, when the logic takes the byte. Its phase can be set by a hook. The divider restarts at the first edge after the strobe has been idle for 1.5 UI, and des_clk starts at its idle level for the divider's phase. A burst's postamble byte gives the edges that take its last data byte.
 
 zq_cmp is set at each rising edge of zq_clk from zq.dat at the die's codes: pu_cmp (or pu_open_cmp with RZQ open) when zq_sel_pd is low, pd_cmp when it is high. The pull-down column holds only for the replica at zq_pu_code. At another pull-up code the trip point is moved by the ratio of the two pull-up legs, keeping the table's own trip ratio, so a die whose pull-up timed out still calibrates its pull-down against its own replica.
 
