@@ -74,7 +74,7 @@ The testbench writes duty.dat with the columns code, duty_error_ui and duty_hi, 
 
 ## Results
 
-All figures are from the schematics with estimated wire loads, by `signoff sim build/cfg/duty.toml duty` at each corner (tt, ss and ff side by side) and over two fixed-seed mismatch samples at tt (seed 1). The ten-sample mismatch run has not been made.
+All figures are from the schematics with estimated wire loads, by `signoff sim build/cfg/duty.toml duty` at each corner (tt, ss and ff side by side) and over two fixed-seed mismatch samples at tt (seed 1), before rx_level's output pfets went from 3 to 4 um and before the replay and cost changes of the testbench.
 
 | Figure | tt | ss | ff | tt, mismatch sample 1 | tt, mismatch sample 2 |
 |---|---|---|---|---|---|
@@ -88,6 +88,17 @@ All figures are from the schematics with estimated wire loads, by `signoff sim b
 | far_high_v, far_low_v (V) | 1.697, 1.070 | 1.621, 1.028 | 1.776, 1.107 | 1.695, 1.067 | 1.695, 1.066 |
 | duty_cpu_s | 454 | 403 | 453 | 419 | 447 |
 
+The ten-sample mismatch run at tt came after those changes (`signoff sim benches/blocks.toml duty --corner tt --samples 10`, schematic, fixed seeds). Over the ten samples:
+
+| Figure | Lowest | Highest | Sigma |
+|---|---|---|---|
+| dqs_balance_code | 37 | 43 | 1.81 |
+| balance_duty_error_ui | -0.0041 | +0.0042 | 0.0030 |
+| trip_offset_ui | -0.0036 | +0.0039 | 0.0022 |
+| ripple_ui | 0.0067 | 0.0091 | 0.0008 |
+| pu_code, pd_code | 25, 22 | 27, 24 | |
+| duty_cpu_s | 180 | 206 | |
+
 The duty falls by about 0.009 UI a code near the balance at every corner (0.0088 UI from code 33 to 34 at tt). ripple_ui includes what is left of the release and is an upper bound on the ripple that the comparator sees. In the 60 ns check at tt the filtered difference at 55 ns lay 0.25 mV from its average over the strobe period before, so the ripple itself is far smaller than ripple_ui.
 
 benches/duty_offset.sp holds rx_duty's inputs at dc about VDD/2 and bisects their difference, so it gives the comparator's own offset without the strobe. It found the offset within 0.01 mV of zero at tt, ss and ff on nominal devices, and over 30 fixed-seed mismatch samples at tt a mean of -1.1 mV and a sigma of 2.8 mV (0.0016 UI), from -8.4 to +6.4 mV. Over 30 fixed-seed mismatch samples at the crossings it gave -0.0052 to +0.0042 UI (sigma 0.0019 UI) at ss, 1.71 V and 0 °C, and -0.0055 to +0.0042 UI (sigma 0.0019 UI) at ff, 1.71 V and 105 °C, inside the ±0.01 UI of the duty_offset_mm row.
@@ -96,4 +107,4 @@ The trained threshold lands within one code of the trip point, so the duty error
 
 ## Cost
 
-A sample takes 400 to 460 CPU seconds, far above the 30 s aimed for. The transmitters of both dies hold over 1,200 transistors and cost about 5 CPU seconds a ns of strobe, and the far-pad strobe needs 20 ns to become periodic, so the recording alone takes about 75 to 100 s. On the receive side the 296 static transistors of the ladder's decoder take most of each trial. The design notes of the duty detector record the steps that brought a sample down from tens of CPU minutes.
+A sample took 400 to 460 CPU seconds in the runs of the first table and 180 to 206 CPU seconds in the ten-sample run, still far above the 30 s aimed for. The transmitters of both dies hold over 1,200 transistors and cost about 5 CPU seconds a ns of strobe, and the far-pad strobe needs 20 ns to become periodic, so the recording alone takes about 75 to 100 s. On the receive side the 296 static transistors of the ladder's decoder take most of each trial. The design notes of the duty detector record the steps that brought a sample down from tens of CPU minutes.
