@@ -55,3 +55,7 @@ Once the link model extended each pulse with a tail that settles a long run of z
 ## Normal cases on measured tables
 
 The cases on the link model now use the tables that the model bench measured on the schematic at tt, ss and ff (tests/cases/logic/measured/), and only the four cases with a window or a strobe balance at or beyond an end of a ladder keep stand-in tables. All 22 cases pass on them. The measured strobe balance sits near code 41 at tt, 47 at ss and 34 at ff, where the stand-ins had 32, 38 and 27, and the trained codes follow it within one code.
+
+## Late transmitter on the measured tables of the present cells
+
+The logic bench's tables were measured again after rx_level's output pfets went from 3 to 4 um and zq_cal's input switches became low-threshold (`signoff sim signoff/tayra.toml model` at tt, ss and ff, schematic). On the new tt tables the late-transmitter case fails, and it fails the same way in every run. With die A released 1 us late, die A's window is 13 to 60, one code below the 14 to 61 of its normal run, so it is not inside it. The sweep of the normal case (768 bits a code) gives die A 14 to 60 at tt, so code 13 lies just outside the edge, where a check of 128 bits can pass by the noise of the link model. The shift is one code at both ends, so no idle code has joined the window, but the case requires the window inside that of the normal run and so reads it as a failure. The case is kept as it is and counted. On the tables of the cells before those changes every case passed.
