@@ -217,7 +217,7 @@ Synthesis. Yosys reads the RTL with read_slang, runs ``synth -top tayra_logic``,
 
 Reset test. tb/reset_tb.sv runs in Icarus (``iverilog -g2012``, which compiles the RTL without a message) through tb/reset.sh. Every output is sampled during reset, 200 ns after release and during an APB read, with des_clk idle, and an output counts as unknown when any of its bits is X or Z at any sample. A compile or run failure ends the script with a non-zero status and no figure.
 
-Testbench. tb/logic_tb.cpp is a Verilator testbench around two instances of the logic. Most cases close the loops through the link model (model/) and corner tables, and the others use an ideal link of the testbench's own, in which each die receives cleanly inside a stated Vref window, reads 1 below it and 0 above it, and its comparators trip at stated codes. The cases on the link model use the tables that the model bench measured at tt, ss and ff on the schematic, kept in tests/cases/logic/measured/. The four cases that need a Vref window or a strobe balance at or beyond an end of a ladder, which no circuit gives, use stand-in tables with round numbers written by tests/cases/logic/corners.py. A case that cannot run counts as a failure, and the testbench then exits non-zero.
+Testbench. tb/logic_tb.cpp is a Verilator testbench around two instances of the logic. Most cases close the loops through the link model (model/) and corner tables, and the others use an ideal link of the testbench's own, in which each die receives cleanly inside a stated Vref window, reads 1 below it and 0 above it, and its comparators trip at stated codes. The cases on the link model use the tables that the model bench measured at tt, ss and ff on the schematic, kept in tests/cases/logic/measured/. The four cases that need a Vref window or a strobe balance at or beyond an end of a ladder, which no circuit gives, use stand-in tables with round numbers written by tests/cases/logic/corners.py. A case that cannot run counts as a failure, and the testbench then exits non-zero. A case whose name stands on signoff/pending as logic_case_ and its words joined by underscores is a listed miss: its failure is printed as MISS and counted in listed_misses, not in failures. A listed case that passes, or a listed name that is not a case, counts as a failure, so the list stays exact.
 
 A streamed word passes when the words that the sending die serialised in its burst, read from ser_data while it drives, arrive at rx_word once, in order and with nothing before, between or after them, within the 20 cycles after the send bit is cleared. The burst must also be a whole number of words and one postamble byte of ones.
 

@@ -13,7 +13,7 @@ fi
 
 reset_figure=$(bash tb/reset.sh) || exit 1
 
-build/logic/obj/logic_tb build/logic/corners tests/cases/logic/measured > "$out/tb.log" 2>&1
+build/logic/obj/logic_tb build/logic/corners tests/cases/logic/measured signoff/pending > "$out/tb.log" 2>&1
 status=$?
 cat "$out/tb.log"
 if [ $status -ne 0 ] || ! grep -q '^failures = [0-9]*$' "$out/tb.log" || ! grep -q '^cases = [0-9]*$' "$out/tb.log"; then

@@ -7,8 +7,10 @@
 #include <cstdio>
 #include <deque>
 #include <exception>
+#include <fstream>
 #include <map>
 #include <memory>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -35,13 +37,29 @@ constexpr double training_limit_us = 40.0;
 int failures = 0;
 int cases = 0;
 int not_run = 0;
+int listed_misses = 0;
+
+// cases on the pending list, as logic_case_ and the case name with underscores
+std::set<std::string> listed;
+std::set<std::string> judged;
 
 void verdict(const std::string &name, bool pass, const std::string &detail)
 {
     ++cases;
-    if (!pass)
+    judged.insert(name);
+    bool is_listed = listed.count(name) != 0;
+    const char *mark = pass ? "pass" : "FAIL";
+    if (!pass && is_listed) {
+        ++listed_misses;
+        mark = "MISS";
+    } else if (!pass) {
         ++failures;
-    std::printf("%-34s %s  %s\n", name.c_str(), pass ? "pass" : "FAIL", detail.c_str());
+    } else if (is_listed) {
+        // a listed case that passes must leave the list, so it counts as a failure
+        ++failures;
+        mark = "LIST";
+    }
+    std::printf("%-34s %s  %s\n", name.c_str(), mark, detail.c_str());
     std::fflush(stdout);
 }
 
@@ -1001,12 +1019,25 @@ void guarded(const std::string &name, Case run)
 
 int main(int argc, char **argv)
 {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: logic_tb STAND_IN_FOLDERS MEASURED_FOLDERS\n");
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: logic_tb STAND_IN_FOLDERS MEASURED_FOLDERS PENDING_LIST\n");
         return 2;
     }
     std::string stand_in = argv[1];
     std::string measured = argv[2];
+    std::ifstream pending(argv[3]);
+    if (!pending) {
+        std::fprintf(stderr, "logic_tb: cannot read %s\n", argv[3]);
+        return 2;
+    }
+    const std::string prefix = "logic_case_";
+    for (std::string line; std::getline(pending, line);) {
+        if (line.compare(0, prefix.size(), prefix) != 0)
+            continue;
+        std::string name = line.substr(prefix.size(), line.find(' ') - prefix.size());
+        std::replace(name.begin(), name.end(), '_', ' ');
+        listed.insert(name);
+    }
 
     // logic on the ideal link
     guarded("zq end code", case_zq_end_code);
@@ -1034,8 +1065,16 @@ int main(int argc, char **argv)
     guarded("strobe threshold dqs_low", [&] { case_strobe_end(stand_in, "dqs_low", 0); });
     guarded("strobe threshold dqs_high", [&] { case_strobe_end(stand_in, "dqs_high", codes - 1); });
 
+    for (const auto &name : listed) {
+        if (!judged.count(name)) {
+            std::printf("%-34s LIST  on the pending list but not a case\n", name.c_str());
+            ++failures;
+        }
+    }
+
     std::printf("cases_not_run = %d\n", not_run);
     std::printf("failures = %d\n", failures);
+    std::printf("listed_misses = %d\n", listed_misses);
     std::printf("cases = %d\n", cases);
     return not_run == 0 ? 0 : 1;
 }
