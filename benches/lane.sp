@@ -75,7 +75,7 @@ bduty_src duty_src 0 v = time < rise_duty-half_duty/2 ? vdd : vdd/2*(1-tanh(shar
 rduty_src duty_src duty_in 50
 xduty_inv duty_in 0 0 vbench vbench duty_clk sky130_fd_sc_hd__inv_4
 
-* data, complemented PWL sources vd0 to vd7 from stimulus.spice
+* data, complemented sources bd0 to bd7 from stimulus.spice
 rd0_src d0_src d0_in 50
 rd1_src d1_src d1_in 50
 rd2_src d2_src d2_in 50
@@ -152,7 +152,7 @@ rib_b vbench ibias_b 1meg
 iib_strobe_b vbench ibias_strobe_b dc 50u
 rib_strobe_b vbench ibias_strobe_b 1meg
 
-* neighbours behind 34 ohm from vnb1 and vnb2 in stimulus.spice, terminated
+* neighbours behind 34 ohm from bnb1 and bnb2 in stimulus.spice, terminated
 * by 34 ohm to VDDQ, and quiet lines beside DQS
 rnb1_a nb1_src nb1_a 34
 rnb2_a nb2_src nb2_a 34
@@ -187,22 +187,25 @@ xlane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b clk80
 * duty_hi after the last rising edge of duty_clk, duty_read from segment.spice
 .meas tran duty_hi_v find v(duty_hi) at={duty_read}
 
-* device bypass and reltol 2e-3 moved no clock or pad edge of a 15 ns profile
-* run by more than 2.2 ps, nor its energy by more than 0.03 %
-.option klu bypass=1 reltol=2e-3
-.tran 5p {stop_time} 0 20p
+* Most steps sit at the 22 ps limit, which holds the clock edges. Bypass, reltol
+* 3e-3, vntol 1e-4 and this limit together moved no clock or pad edge of a 15 ns
+* profile run by more than 5 ps, nor its total energy by more than 0.01 %.
+* With bypass, gmin stepping ended at ff on a false operating point with both ladder
+* decoders near mid-rail, so the operating point is found by source stepping.
+.option klu bypass=1 reltol=3e-3 vntol=1e-4 gminsteps=0
+.tran 5p {stop_time} 0 22p
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
+save v(pad_b) v(vref_b) v(dqs_vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
 + v(xlane.xdq_rx_b.xfe.data_p) v(xlane.xdq_rx_b.xfe.data_n) v(duty_hi)
 + i(v_vdd_ser_a) i(v_vdd_predrv_a) i(v_vddq_a) i(v_vdd_dqs_tx_a) i(v_vddq_dqs_a)
 + i(v_vdd_predrv_b) i(v_vddq_b) i(v_vdd_dqs_tx_b) i(v_vddq_dqs_b) i(v_vdd_rx_b)
 + i(v_vdd_strobe_b) i(v_vddq_vref_b) i(v_vddq_dqs_vref_b) i(v_vdd_load_b) i(v_vdd_duty_b)
 run
 rusage all
-wrdata lane.dat v(pad_b) v(vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
+wrdata lane.dat v(pad_b) v(vref_b) v(dqs_vref_b) v(dqs_b) v(clk_e) v(clk_o) v(q_e) v(q_o)
 + v(xlane.xdq_rx_b.xfe.data_p) v(xlane.xdq_rx_b.xfe.data_n)
 + i(v_vdd_ser_a) i(v_vdd_predrv_a) i(v_vddq_a) i(v_vdd_dqs_tx_a) i(v_vddq_dqs_a)
 + i(v_vdd_predrv_b) i(v_vddq_b) i(v_vdd_dqs_tx_b) i(v_vddq_dqs_b) i(v_vdd_rx_b)

@@ -37,14 +37,15 @@ spice_deck() {
     } >"$folder/deck.sp"
 }
 
-# One ngspice run of deck.sp in its folder, with log.txt and cpu.txt (user and system seconds).
+# One ngspice run of deck.sp in its folder, with log.txt and cpu.txt (user and system seconds, then
+# the largest resident size in kB).
 # A failed measure voids the run unless its name is among the arguments after the folder.
 spice_run() {
     local folder=$1
     shift
     local may_fail=" $* "
     local errors name
-    (cd "$folder" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b deck.sp >log.txt 2>&1) ||
+    (cd "$folder" && /usr/bin/time -f "%U %S %M" -o cpu.txt ngspice -b deck.sp >log.txt 2>&1) ||
         spice_fail "ngspice failed in $folder: $(grep -h '^Command terminated' "$folder/cpu.txt" ||
             grep -v '^ngspice-[0-9]* done' "$folder/log.txt" | grep . | tail -n 1)"
     errors=$(grep -Ei '^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|message: .*(failed to|cannot open|mismatched)|^too (few|many) parameters for subcircuit|singular matrix' \

@@ -1,7 +1,7 @@
 MODEL_BUILD := $(BUILD)/model
 MODEL_SOURCES := model/table.cpp model/analog.cpp model/line.cpp model/link.cpp model/measure.cpp
 MODEL_HEADERS := $(wildcard model/*.hpp)
-MODEL_OBJECTS := $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES))
+MODEL_OBJECTS := $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES)) $(MODEL_BUILD)/text.o
 MODEL_LIBRARY := $(MODEL_BUILD)/libtayra_model.a
 MODEL_TESTS := $(patsubst model/tests/%_test.cpp,%,$(wildcard model/tests/*_test.cpp))
 
@@ -24,7 +24,12 @@ MODEL_BITS ?=
 
 model: $(BUILD)/bin/tayra_model
 
-$(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_HEADERS)
+$(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_HEADERS) tools/common/text.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+# the table readers share the tools' text parsing
+$(MODEL_BUILD)/text.o: tools/common/text.cpp tools/common/text.hpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 

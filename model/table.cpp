@@ -2,47 +2,15 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <sstream>
+
+#include "../tools/common/text.hpp"
 
 namespace tayra::model {
 
-namespace {
-
-std::string slurp(const std::string &path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw ModelError("cannot open " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-bool blank(const std::string &line)
-{
-    return line.find_first_not_of(" \t\r") == std::string::npos;
-}
-
-double number(const std::string &field, const std::string &where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(field, &used);
-    } catch (const std::exception &) {
-        used = 0;
-    }
-    if (used == 0 || used != field.size() || !std::isfinite(value))
-        throw ModelError(where + ": bad number '" + field + "'");
-    return value;
-}
-
-}
-
 Table Table::read(const std::string &path)
 {
-    return parse(slurp(path), path);
+    return parse(read_text<ModelError>(path), path);
 }
 
 Table Table::parse(const std::string &text, const std::string &origin)
@@ -80,7 +48,7 @@ Table Table::parse(const std::string &text, const std::string &origin)
             std::string field;
             if (!(row >> field))
                 throw ModelError(where + ": short row");
-            column.push_back(number(field, where));
+            column.push_back(number<ModelError>(field, where));
         }
         std::string extra;
         if (row >> extra)
@@ -110,7 +78,7 @@ bool Table::has(const std::string &name) const
 
 Figures Figures::read(const std::string &path)
 {
-    return parse(slurp(path), path);
+    return parse(read_text<ModelError>(path), path);
 }
 
 Figures Figures::parse(const std::string &text, const std::string &origin)
@@ -133,7 +101,7 @@ Figures Figures::parse(const std::string &text, const std::string &origin)
             throw ModelError(where + ": no single name before '='");
         if (!(right >> field) || (right >> extra))
             throw ModelError(where + ": no single value after '='");
-        double value = number(field, where);
+        double value = number<ModelError>(field, where);
         if (!figures.values_.emplace(name, value).second)
             throw ModelError(where + ": " + name + " given twice");
     }

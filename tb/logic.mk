@@ -1,7 +1,7 @@
 # logic: synthesis check, Icarus reset test and the Verilator testbench, all under build/logic/
 LOGIC_BUILD := $(BUILD)/logic
 LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
-LOGIC_MODEL := $(filter-out model/main.cpp,$(sort $(wildcard model/*.cpp)))
+LOGIC_MODEL := $(filter-out model/main.cpp,$(sort $(wildcard model/*.cpp))) tools/common/text.cpp
 LOGIC_CORNERS := $(LOGIC_BUILD)/corners
 LOGIC_JOBS ?= 4
 
@@ -27,7 +27,7 @@ $(LOGIC_CORNERS)/window_top/figures.txt: tests/cases/logic/corners.py
 
 logic_tb: $(LOGIC_BUILD)/obj/logic_tb logic_corners
 
-$(LOGIC_BUILD)/obj/logic_tb: $(LOGIC_RTL) tb/logic_tb.cpp $(LOGIC_MODEL) $(wildcard model/*.hpp)
+$(LOGIC_BUILD)/obj/logic_tb: $(LOGIC_RTL) tb/logic_tb.cpp $(LOGIC_MODEL) $(wildcard model/*.hpp) tools/common/text.hpp
 	@mkdir -p $(@D)
 	verilator --cc --exe --build -j $(LOGIC_JOBS) -Wall --top-module tayra_logic -Mdir $(LOGIC_BUILD)/obj -o logic_tb \
 		-CFLAGS "-std=c++17 -O2 -I$(abspath model)" $(abspath $(LOGIC_RTL) tb/logic_tb.cpp $(LOGIC_MODEL)) \

@@ -142,6 +142,9 @@ struct Lane {
     double dq_current = -2e-3;
     double strobe_current = -8e-3;
     double strobe_voltage = 1.2;
+    double vref_drift = 0;
+    double strobe_vref = 1.45;
+    double strobe_vref_drift = 0;
 
     Line line() const
     {
@@ -178,7 +181,7 @@ struct Lane {
         }
 
         std::ostringstream out;
-        out << " time v(pad) v(vref) v(q_e) v(q_o) v(clk_e) v(clk_o) v(dp) v(dn) i(vddq) i(vdds) v(vdds)\n";
+        out << " time v(pad) v(vref) v(q_e) v(q_o) v(clk_e) v(clk_o) v(dp) v(dn) i(vddq) i(vdds) v(vdds) v(svref)\n";
         char row[512];
         std::size_t next = 0;
         double q[2] = {0, 0};
@@ -187,11 +190,14 @@ struct Lane {
                 q[edges[next].slicer] = vdd * edges[next].bit;
                 ++next;
             }
-            std::snprintf(row, sizeof row, "%.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g\n",
-                          t, pad.level(t), vref, q[0], q[1],
+            // the references ramp by their drift over the record
+            double share = t / end;
+            std::snprintf(row, sizeof row, "%.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g %.12g\n",
+                          t, pad.level(t), vref + share * vref_drift, q[0], q[1],
                           clock_level(t, even_first, even_high, 2 * ui, clock_edge),
                           clock_level(t, odd_first, odd_high, 2 * ui, clock_edge),
-                          pad.level(t - delay), vref, dq_current, strobe_current, strobe_voltage);
+                          pad.level(t - delay), vref, dq_current, strobe_current, strobe_voltage,
+                          strobe_vref + share * strobe_vref_drift);
             out << row;
         }
         return out.str();
@@ -231,7 +237,7 @@ std::vector<std::string> arguments(const std::string &waves, const std::string &
 {
     return {"--waves", waves, "--bits", bits, "--ui", "625e-12", "--vdd", "1.8", "--aperture", aperture,
             "--skip", "16", "--lag-max", "63", "--min-bits", "254",
-            "--pad", "v(pad)", "--vref", "v(vref)", "--q-even", "v(q_e)", "--q-odd", "v(q_o)",
+            "--pad", "v(pad)", "--vref", "v(vref)", "--strobe-vref", "v(svref)", "--q-even", "v(q_e)", "--q-odd", "v(q_o)",
             "--clk-even", "v(clk_e)", "--clk-odd", "v(clk_o)", "--slicer-p", "v(dp)", "--slicer-n", "v(dn)",
             "--energy", "dq:i(vddq):1", "--energy", "strobe:i(vdds):0.125:v(vdds)"};
 }
@@ -270,6 +276,15 @@ void fails(const std::vector<std::string> &args, const std::string &what)
     auto outcome = run(args);
     check::that(outcome.status != 0, what + ": exit status is zero");
     check::that(outcome.out.find('=') == std::string::npos, what + ": a figure was printed");
+}
+
+// PRBS7 on the far pad with 200 ps edges
+Line prbs_pad()
+{
+    Line pad;
+    pad.bits = stream_with(prbs7(272), 5, 8);
+    pad.rise = 200e-12;
+    return pad;
 }
 
 Eye ideal_eye(double rise, double low, double high, double vref_fraction)
@@ -423,12 +438,8 @@ TEST(data_delay_and_sampling_offset_have_the_right_sign)
 
 TEST(aperture_moves_the_sampling_instant_later)
 {
-    Line pad;
-    pad.bits = stream_with(prbs7(272), 5, 8);
-    pad.rise = 200e-12;
-    auto time = grid(pad.origin + 290 * ui, 3.125e-12);
-    double vref = pad.low + 0.75 * (pad.high - pad.low);
-    auto eye = far_pad_eye(time, sample(time, pad), vref, prbs7(272), ui, 16, 63, 200, 0);
+    Line pad = prbs_pad();
+    auto eye = ideal_eye(pad.rise, pad.low, pad.high, 0.75);
 
     // clock edges that cross VDD/2 exactly at the eye centre behind a 187.5 ps data path
     double delay = 187.5e-12;
@@ -470,12 +481,8 @@ TEST(data_delay_refuses_a_path_slower_than_one_ui)
 
 TEST(sampling_outside_the_eye_gives_negative_margin)
 {
-    Line pad;
-    pad.bits = stream_with(prbs7(272), 5, 8);
-    pad.rise = 200e-12;
-    auto time = grid(pad.origin + 290 * ui, 3.125e-12);
-    double vref = pad.low + 0.75 * (pad.high - pad.low);
-    auto eye = far_pad_eye(time, sample(time, pad), vref, prbs7(272), ui, 16, 63, 200, 0);
+    Line pad = prbs_pad();
+    auto eye = ideal_eye(pad.rise, pad.low, pad.high, 0.75);
     std::vector<Decision> edges{{pad.origin + 40.5 * ui + 300e-12, 0, 0}, {pad.origin + 41.5 * ui, 1, 0}};
     auto offset = sample_offset(edges, 0, 0, eye, ui);
     check::near(offset.margin, -37.5e-12 / ui, 0.002, "late beyond the right edge");
@@ -699,6 +706,46 @@ TEST(bad_inputs_fail_without_figures)
     unknown.push_back("--colour");
     unknown.push_back("red");
     fails(unknown, "unknown option");
+}
+
+TEST(reference_drift_of_a_known_ramp)
+{
+    std::vector<double> time{0, 10e-9};
+    check::near(reference_drift(time, {1.0, 1.1}, 1e-9), 0.09, 1e-12, "rising ramp");
+    check::near(reference_drift(time, {1.1, 1.0}, 1e-9), -0.09, 1e-12, "falling ramp");
+    check::near(reference_drift(time, {1.2, 1.2}, 2e-9), 0, 1e-15, "flat");
+    check::throws<MeasureError>([&] { reference_drift(time, {1.0, 1.1}, 6e-9); }, "record under two spans");
+    check::throws<MeasureError>([&] { reference_drift(time, {1.0}, 1e-9); }, "short trace");
+}
+
+TEST(whole_lane_reports_the_larger_reference_drift_in_both_orders)
+{
+    Lane dq_less;
+    dq_less.vref_drift = 3e-3;
+    dq_less.strobe_vref_drift = -6e-3;
+    Lane strobe_less;
+    strobe_less.vref_drift = -6e-3;
+    strobe_less.strobe_vref_drift = 3e-3;
+    auto one = run_lane(dq_less, "drift_strobe");
+    auto other = run_lane(strobe_less, "drift_dq");
+    // each end is averaged over 1 ns of a ramp across the record
+    double end = dq_less.line().origin + (dq_less.line().bits.size() + 1) * ui;
+    double seen = 1 - 1e-9 / end;
+    check::near(one.figures.at("reference_drift_mv"), -6 * seen, 0.05, "strobe reference worse");
+    check::near(other.figures.at("reference_drift_mv"), -6 * seen, 0.05, "data reference worse");
+}
+
+TEST(false_operating_point_fails)
+{
+    Lane drifting;
+    drifting.strobe_vref_drift = 0.4;
+    auto waves = write("drift.dat", drifting.text());
+    auto bits = write("drift.txt", bits_text(drifting.sent));
+    fails(arguments(waves, bits), "strobe reference charging through the record");
+    drifting.strobe_vref_drift = 0;
+    drifting.vref_drift = -0.02;
+    waves = write("drift_dq.dat", drifting.text());
+    fails(arguments(waves, bits), "data reference moving by 20 mV");
 }
 
 TEST(help_has_no_figure)

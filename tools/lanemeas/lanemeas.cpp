@@ -1,5 +1,6 @@
 #include "lanemeas.hpp"
 
+#include "../common/text.hpp"
 #include "../common/wave.hpp"
 #include "measure.hpp"
 
@@ -32,6 +33,7 @@ required
   --vdd VOLTS          corner supply, whose half is the clock and slicer threshold
   --pad VEC            far pad
   --vref VEC           receiver reference
+  --strobe-vref VEC    strobe receiver reference
   --q-even VEC         even slicer output
   --q-odd VEC          odd slicer output
   --clk-even VEC       even slicer clock
@@ -58,6 +60,9 @@ options
 // negative energy is taken for a current with the wrong sign
 const double energy_floor_pj = -0.01;
 
+// the ladders' supplies are static, so their taps move by far less than this after a true operating point
+const double reference_drift_limit = 10e-3;
+
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -75,7 +80,7 @@ struct Options {
     bool help = false;
 };
 
-const char *required[] = {"waves", "bits", "ui", "vdd", "pad", "vref", "q-even", "q-odd",
+const char *required[] = {"waves", "bits", "ui", "vdd", "pad", "vref", "strobe-vref", "q-even", "q-odd",
                           "clk-even", "clk-odd", "slicer-p", "slicer-n", "aperture"};
 const char *optional[] = {"skip", "lag-max", "min-bits", "start"};
 
@@ -178,16 +183,6 @@ Options parse_options(const std::vector<std::string> &args)
     return options;
 }
 
-std::string read_text(const std::string &path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw MeasureError("cannot open " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 std::string format(double value)
 {
     char text[64];
@@ -234,11 +229,12 @@ Figures measure(const Options &options, std::ostream &err)
         throw UsageError("--min-bits is at least 1");
 
     // inputs
-    auto sent = parse_bits(read_text(values.at("bits")), values.at("bits"));
+    auto sent = parse_bits(read_text<MeasureError>(values.at("bits")), values.at("bits"));
     auto waves = Waves::read(values.at("waves"));
     const auto &time = waves.time();
     const auto &pad = waves.column(values.at("pad"));
     const auto &vref = waves.column(values.at("vref"));
+    const auto &strobe_vref = waves.column(values.at("strobe-vref"));
     const auto &q_even = waves.column(values.at("q-even"));
     const auto &q_odd = waves.column(values.at("q-odd"));
     const auto &clk_even = waves.column(values.at("clk-even"));
@@ -256,6 +252,15 @@ Figures measure(const Options &options, std::ostream &err)
         throw MeasureError("--start lies at or after the end of the record");
 
     Figures figures;
+
+    // references, averaged over a nanosecond at each end of the record
+    double drift = reference_drift(time, vref, 1e-9);
+    double strobe_drift = reference_drift(time, strobe_vref, 1e-9);
+    double worst_drift = std::fabs(drift) > std::fabs(strobe_drift) ? drift : strobe_drift;
+    if (std::fabs(worst_drift) > reference_drift_limit)
+        throw MeasureError("a reference moved by " + std::to_string(worst_drift * 1e3) +
+                           " mV over the record, so the transient started from a false operating point");
+    figures.add("reference_drift_mv", worst_drift * 1e3);
 
     // bit compare
     auto even = decisions(time, clk_even, q_even, 0, vdd, ui, start);

@@ -300,6 +300,16 @@ double mean_over(const std::vector<double> &time, const std::vector<double> &val
     return sum / (to - from);
 }
 
+double reference_drift(const std::vector<double> &time, const std::vector<double> &reference, double span)
+{
+    check_trace(time, reference, "reference drift");
+    if (!(span > 0) || !(2 * span <= time.back() - time.front()))
+        throw MeasureError("reference drift: the record is shorter than two averaging spans");
+    double first = mean_over(time, reference, time.front(), time.front() + span);
+    double last = mean_over(time, reference, time.back() - span, time.back());
+    return last - first;
+}
+
 double data_delay(const std::vector<double> &time, const std::vector<double> &pad, double vref,
                   const std::vector<double> &slicer_p, const std::vector<double> &slicer_n,
                   double ui, double start)

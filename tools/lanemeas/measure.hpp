@@ -73,6 +73,9 @@ Eye far_pad_eye(const std::vector<double> &time, const std::vector<double> &pad,
 double mean_over(const std::vector<double> &time, const std::vector<double> &value,
                  double from, double to);
 
+// a reference fed from a static ladder must end where it starts; a drift shows a false operating point
+double reference_drift(const std::vector<double> &time, const std::vector<double> &reference, double span);
+
 double data_delay(const std::vector<double> &time, const std::vector<double> &pad, double vref,
                   const std::vector<double> &slicer_p, const std::vector<double> &slicer_n,
                   double ui, double start);

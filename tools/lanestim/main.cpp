@@ -9,10 +9,12 @@
 namespace {
 
 const char *usage =
-    "usage: lanestim --words N --vdd V --data-start T --neighbour-start T --neighbour-edge T --out DIR [--first-word W]\n"
+    "usage: lanestim --words N --vdd V --data-start T --neighbour-start T --neighbour-edge T --out DIR [--first-word W] [--edges ramp|smooth]\n"
     "  writes DIR/sent.txt (N words of the PRBS7 stream from word W, d0 of each word first) and DIR/stimulus.spice:\n"
     "  vd0..vd7 (the complement of each data bit, one word per 5 ns, for a bench inverter)\n"
-    "  and vnb1, vnb2 (the inverted bits at 1.6 Gb/s for the neighbours' 34 ohm sources)\n";
+    "  and vnb1, vnb2 (the inverted bits at 1.6 Gb/s for the neighbours' 34 ohm sources).\n"
+    "  With --edges smooth they are B-sources bd0..bd7, bnb1 and bnb2 of tanh steps with the\n"
+    "  ramps' mid-level crossings and 20 to 80 % times.\n";
 
 double number(const std::map<std::string, std::string> &options, const std::string &key)
 {
@@ -57,6 +59,10 @@ int main(int argc, char **argv)
         if (words < 3 || first_word < 0 || !options.count("out"))
             throw std::invalid_argument("needs at least three words, a first word from 0 and --out");
         std::string out = options["out"];
+        std::string edges = options.count("edges") ? options["edges"] : "ramp";
+        if (edges != "ramp" && edges != "smooth")
+            throw std::invalid_argument("--edges is ramp or smooth");
+        bool smooth = edges == "smooth";
 
         auto stream = tayra::prbs7(static_cast<std::size_t>(first_word + words) * 8);
         std::vector<int> bits(stream.begin() + first_word * 8, stream.end());
@@ -72,16 +78,26 @@ int main(int argc, char **argv)
             std::vector<int> complement;
             for (int word = 0; word < words; ++word)
                 complement.push_back(1 - bits[static_cast<std::size_t>(word * 8 + lane)]);
-            auto points = tayra::nrz(complement, data_start, word_period, data_edge, 0.0, vdd);
-            deck << tayra::pwl_card("vd" + std::to_string(lane), "d" + std::to_string(lane) + "_src", "0", points);
+            std::string node = "d" + std::to_string(lane) + "_src";
+            if (smooth)
+                deck << tayra::smooth_card("bd" + std::to_string(lane), node, "0",
+                                           tayra::smooth_nrz(complement, data_start, word_period, data_edge, 0.0, vdd));
+            else
+                deck << tayra::pwl_card("vd" + std::to_string(lane), node, "0",
+                                        tayra::nrz(complement, data_start, word_period, data_edge, 0.0, vdd));
         }
 
         std::vector<int> inverted;
         for (int bit : bits)
             inverted.push_back(1 - bit);
-        auto neighbour = tayra::nrz(inverted, neighbour_start, ui, neighbour_edge, 0.0, vdd);
-        deck << tayra::pwl_card("vnb1", "nb1_src", "0", neighbour);
-        deck << tayra::pwl_card("vnb2", "nb2_src", "0", neighbour);
+        for (std::string neighbour : {"nb1", "nb2"}) {
+            if (smooth)
+                deck << tayra::smooth_card("b" + neighbour, neighbour + "_src", "0",
+                                           tayra::smooth_nrz(inverted, neighbour_start, ui, neighbour_edge, 0.0, vdd));
+            else
+                deck << tayra::pwl_card("v" + neighbour, neighbour + "_src", "0",
+                                        tayra::nrz(inverted, neighbour_start, ui, neighbour_edge, 0.0, vdd));
+        }
         if (!sent || !deck)
             throw std::runtime_error("cannot write into " + out);
     } catch (const std::exception &error) {

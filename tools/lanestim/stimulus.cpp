@@ -1,5 +1,6 @@
 #include "stimulus.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <stdexcept>
 
@@ -45,6 +46,47 @@ std::string pwl_card(const std::string &name, const std::string &plus, const std
         card += field;
     }
     card += ")\n";
+    return card;
+}
+
+Smooth smooth_nrz(const std::vector<int> &bits, double start, double period, double rise, double low, double high)
+{
+    if (bits.empty() || period <= 0 || rise <= 0 || rise >= period)
+        throw std::invalid_argument("smooth_nrz: needs bits, a period and a rise shorter than it");
+
+    // 20 to 80 % of a tanh step takes 2 atanh(0.6) time constants
+    Smooth wave{0.0, 2 * std::atanh(0.6) / (0.6 * rise), {}};
+    double half = (high - low) / 2;
+    for (std::size_t i = 1; i < bits.size(); ++i) {
+        if (bits[i] == bits[i - 1])
+            continue;
+        double height = bits[i] ? half : -half;
+        wave.steps.push_back({start + static_cast<double>(i) * period + rise / 2, height});
+    }
+    wave.base = (bits[0] ? high : low);
+    for (const auto &step : wave.steps)
+        wave.base += step.height;
+    return wave;
+}
+
+double smooth_value(const Smooth &wave, double time)
+{
+    double value = wave.base;
+    for (const auto &step : wave.steps)
+        value += step.height * std::tanh((time - step.centre) * wave.scale);
+    return value;
+}
+
+std::string smooth_card(const std::string &name, const std::string &plus, const std::string &minus, const Smooth &wave)
+{
+    char field[96];
+    std::snprintf(field, sizeof field, " v = %.9e", wave.base);
+    std::string card = name + " " + plus + " " + minus + field;
+    for (const auto &step : wave.steps) {
+        std::snprintf(field, sizeof field, "\n+ %+.9e*tanh((time-%.9e)*%.9e)", step.height, step.centre, wave.scale);
+        card += field;
+    }
+    card += "\n";
     return card;
 }
 

@@ -14,7 +14,9 @@ clk_e and clk_o also drive seven more slicer clock loads (rx_clkload) and 150 fF
 
 Each die has its own code ports on the lane level. Die A drives on pu_code_a and pd_code_a. Die B terminates on pu_code_b, with pd_code_b on its idle pull-downs, and receives on vref_code_b (rx_vref) and dqs_vref_code_b (rx_vref_dqs). Both DQS transmitters take the codes of their own die. All seven legs are enabled.
 
-Every clock and data input comes from a 50 ohm source through a kit inverter (sky130_fd_sc_hd__inv_4), duty_clk included. The data sources are ramps of 50 ps. The clock sources are tanh(k sin) waves with the same 40 ps 10 to 90 % edges and mid-level crossings as 50 ps ramps, and they hold their first level until a quarter period before the first edge. clk800, clk400 and clk200 rise together, clk800_q lags by a quarter period, and each word changes 300 ps after its clk200 edge. duty_clk is clk100 divided by eight (12.5 MHz, 40 ns high), as the logic provides it, and first rises 7.5 ns after the first clk800 edge. Each block has its own supply source, so each block's energy is integrated separately. The bias currents (50 uA for rx_frontend and for rx_strobe) come from current sources with 1 Mohm in parallel. The neighbours are bench sources behind 34 ohm, swinging between 0 and VDDQ with the transmitter's measured edge, terminated by 34 ohm to VDDQ, and send the inverted PRBS in step with the victim.
+Every clock and data input comes from a 50 ohm source through a kit inverter (sky130_fd_sc_hd__inv_4), duty_clk included. The data sources change in 50 ps. The clock sources are tanh(k sin) waves with the same 40 ps 10 to 90 % edges and mid-level crossings as 50 ps ramps, and they hold their first level until a quarter period before the first edge. clk800, clk400 and clk200 rise together, clk800_q lags by a quarter period, and each word changes 300 ps after its clk200 edge. duty_clk is clk100 divided by eight (12.5 MHz, 40 ns high), as the logic provides it, and first rises 7.5 ns after the first clk800 edge. Each block has its own supply source, so each block's energy is integrated separately. The bias currents (50 uA for rx_frontend and for rx_strobe) come from current sources with 1 Mohm in parallel. The neighbours are bench sources behind 34 ohm, swinging between 0 and VDDQ with the transmitter's measured edge, terminated by 34 ohm to VDDQ, and send the inverted PRBS in step with the victim.
+
+The data and neighbour sources are behavioural sources written by `lanestim`, each a sum of tanh steps. A step crosses mid level where the ramp of the same edge would, and has the ramp's 20 to 80 % time. Ramps are not used, because every ramp corner is a breakpoint after which ngspice restarts at a tenth of its step. At the near pad of the channel a tanh neighbour edge is about as close to die A's own pad edge as a ramp, and the far-end crosstalk it gives differs by a few percent (lane bring-up notes, Cost of the present deck).
 
 ## Decks
 
@@ -26,7 +28,7 @@ Every clock and data input comes from a 50 ohm source through a kit inverter (sk
 | benches/lane.sp | lane_0 | the lane itself |
 | build/bin/tayra_model | model_beside | the link model on the lane's sent bits |
 
-Each ngspice run has its own folder under $SIGNOFF_DIR with a start-up file that sets one thread and the project root as `sourcepath`, so the committed decks reach channel/ and spice/top/ by their project paths. The script writes these include files into each folder:
+Each ngspice run has its own folder under $SIGNOFF_DIR with a start-up file that sets one thread and the project root as `sourcepath`, so the committed decks reach channel/ and spice/top/ by their project paths. The deck is copied into the folder as deck.sp and run by the bench helpers of benches/ngspice.sh, as in the model bench, so an ngspice error or a failed measure fails the lane. The script writes these include files into each folder:
 
 | File | Contents |
 |---|---|
@@ -34,7 +36,7 @@ Each ngspice run has its own folder under $SIGNOFF_DIR with a start-up file that
 | stdcells.spice | the kit's sky130_fd_sc_hd netlists, for the bench inverters |
 | codes.spice | `pu_code_a`, `pd_code_a`, `pu_code_b`, `pd_code_b`, `vref_code_b` and `dqs_vref_code_b` as parameters |
 | levels.spice | `near_zero`, the driving pad's zero level (timing deck only) |
-| stimulus.spice | data sources vd0 to vd7 and neighbour sources vnb1, vnb2, from `lanestim` |
+| stimulus.spice | data sources bd0 to bd7 and neighbour sources bnb1, bnb2, from `lanestim` |
 | segment.spice | `stop_time` of the transient, and `duty_read`, 2 ns after the last rising edge of duty_clk |
 
 The decks turn each code into six bit sources, so a code is changed in codes.spice alone.
@@ -45,14 +47,14 @@ The decks turn each code into six bit sources, so a code is changed in codes.spi
 2. The levels deck gives the far-pad levels for a zero and a one at those codes, and the near-pad zero for the timing deck.
 3. The timing deck gives the pad time of a known bit and the 20 to 80 % fall time, from which the neighbours' timing and edges are set.
 4. The lane deck sends 34 words in one ngspice run (`LANE_SEGMENTS`, default 1). With more segments, each segment sends the two words ahead of the words it supplies, so every bit is received with at least 16 bits of history, and the segments run side by side. `lanestitch` moves each record onto the long time axis (whole 5 ns words, so every clock keeps its phase) and joins them at a plateau of clk_e, two bits before the first bit of the segment's own words leaves die A, because the previous segment repeats its last word once its own words end.
-5. `lanemeas` reads the record and prints the figures of doc/measurements.md. The first two words are not compared, which leaves 256 bits.
+5. `lanemeas` reads the record and prints the figures of doc/measurements.md. The first two words are not compared, which leaves 256 bits. The slicer aperture for the sampling offset is aperture_ps of the model stage's path deck at the same corner, read from the corner folder's figures.
 6. tayra_model runs on the model stage's corner folder with the lane's sent bits (`--bits`). It trains again with the model bench's seed and options, and the run fails unless it ends at the codes the lane used. `lanemodel` compares its far-pad eye height and sampling offset with the lane's.
 
 rx_duty's filter nodes start at VDD/2 through `.ic`, the level at which the duty testbench holds them first. Their difference then starts at zero and settles to the strobe's duty error within about 100 ns, before the last decision. The decision is read 2 ns after the last rising edge of duty_clk in the last segment (the comparator decides within 0.9 ns). With one segment at 1.6 Gb/s that edge lies 169.5 ns into the run, the third edge. A segment too short for two edges fails the run.
 
 ## Simulation settings
 
-The lane, timing and levels decks use KLU. The lane and timing decks also use device bypass and reltol = 2e-3, with a 5 ps print step and a 20 ps largest step. Each of these settings was measured on the same 15 ns run at tt, and the record of those runs is in the lane bring-up notes (doc/notes/lane.md).
+The lane, timing and levels decks use KLU. The lane deck also uses device bypass, reltol = 3e-3 and vntol = 1e-4, with a 5 ps print step and a 22 ps largest step. The timing deck keeps device bypass, reltol = 2e-3 and a 20 ps largest step, the settings on which its edge was first measured. Each setting was measured on the same 15 ns cut of the lane deck at tt, and the record of those runs is in the lane bring-up notes (Cost profile, Cost of the present deck). Most time points of the lane now sit at the largest step, so the step sets the cost, and a larger one moves the clock edges.
 
 A lane segment holds about 3.4 GB, whatever its length, because the kit's MOSFET models carry a copy of every size bin for each instance. One segment a corner keeps three corners side by side near 10 GB.
 

@@ -58,6 +58,17 @@ Each change was run on the same 15 ns deck and compared with the run before it. 
 | 11 | 9 with a 40 ps largest step | 551, 130 | 3068 | 150 | 17 ps | no |
 | 12 | 9 with reltol 3e-3 | 793, 18 | 3422 | 137 | 2.5 ps | not yet |
 | 13 | 9 with smooth data and neighbour sources | 793, 54 | 3547 | 145 | 3.3 ps | not yet |
+| 14 | present deck (trained codes, rx_vref_dqs, rx_duty) on run 9's settings | 821, 69 | 3671 | 160 | | |
+| 15 | 14 with reltol 3e-3 | 793, 19 | 3381 | 164 | 3.1 ps | yes |
+| 16 | 15 with smooth data and neighbour sources | 769, 16 | 3280 | 158 | 3.3 ps | yes |
+| 17 | 16 with vntol 1e-4 | 769, 17 | 3167 | 152 | 4.2 ps (clock, 1.4 ps common to all) | yes |
+| 18 | 17 with a 25 ps largest step | 634, 35 | 2799 | 135 | 7.2 ps (clock), 9.1 ps (slicer input) | no |
+| 19 | 17 with a 22 ps largest step | 706, 22 | 2972 | 148 | 4.6 ps (clock), 5.9 ps (slicer input) | yes |
+| 20 | 19 with Gear integration | 748, 70 | 3309 | 157 | 15 ps | no |
+| 21 | 19 with vntol 1e-3 | 716, 37 | 3007 | 132 | start-up state changed | no |
+| 22 | 14 with a 10 ps largest step, as a reference | 1533, 1 | 5777 | 245 | | |
+| 23 | 19 with abstol 1e-10 | 706, 20 | 2967 | 145 | 2.6 ps | no |
+| 24 | 19 with a 25 ps largest step (the settings of run 18) | 634, 35 | 2799 | 133 | 6.3 ps (clock), 4.1 ps (slicer input) | no |
 
 Against run 1, run 9 moves the clock edges by at most 3.8 ps (1.8 ps on average), the pad crossings by at most 3.0 ps, the slicer input crossings by at most 5.2 ps, the far pad by at most 8.5 mV (on an edge) and the energy by 0.04 %. Run 9's settings are the lane deck's: KLU, device bypass, reltol 2e-3, the 20 ps largest step and smooth clock sources. Its transient took 29 % fewer iterations than run 0 and its load, factorisation and solve times fell to 42 %, 14 % and 6 % of run 0's. Load is now 71 % of the transient, so what remains is the kit's MOSFET evaluation at about 4,300 iterations for 15 ns. A larger step is no cure, because the rejected points eat the saving, and with reltol 2e-3 it moves the edges by up to 17 ps.
 
@@ -65,7 +76,7 @@ The clock sources are tanh(k sin) waves with the 40 ps 10 to 90 % edge and the c
 
 Fewer segments cost less, because each segment repeats two words and its own start-up. One segment of 34 words replaces two of 18, which saves about an eighth of the CPU and half of the memory, at twice the wall time of a segment.
 
-Runs 12 and 13 came after the corner runs below and are not in the deck. Each saves a few percent of the iterations. Run 13's window holds few neighbour edges, so it understates what smooth neighbour sources would save over a whole run, and their edge shape would have to be shown harmless to the crosstalk first.
+Runs 12 and 13 came after the corner runs below and were not taken into the deck then. They were repeated on the present deck as runs 15 and 16 (see Cost of the present deck).
 
 ## Cost of the lane after the profile
 
@@ -98,3 +109,62 @@ The lane transient at tt had used 2,460 CPU seconds and had not ended 41 minutes
 ## Transient run twice
 
 The first sign-off run on the trained codes took about 48 CPU minutes a corner for the lane transient, twice the figure before. The log showed a second "Initial Transient Solution" after the control block had written lane.dat. In batch mode ngspice runs the deck's .tran line once more after the control block when the deck holds .meas lines, and the duty_hi_v measure had added one to benches/lane.sp (benches/lane_timing.sp had three already, so the timing deck always ran twice). Both control blocks now end with quit, and the timing deck at tt takes 61 CPU seconds instead of about 120, with the same fall_mid, fall_20 and fall_80 to the last digit.
+
+## Cost of the present deck
+
+The lane deck as it now stands (codes from the model stage, rx_vref_dqs and rx_duty on die B, the transient run once) was profiled again in the same way, as run 14 of the table in Cost profile. The 15 ns cut of words 16 to 33 ran at tt on the codes that the sign-off run trained at tt (pu_code 28, pd_code 26, vref_code 37, dqs_vref_code 40), with the neighbour timing and the 93 ps edge that the lane's own timing deck gives at tt. The machine carried other runs, so iterations and time points are the measure and CPU seconds are a guide.
+
+| Item | Run 14 |
+|---|---|
+| Circuit equations | 26,036 |
+| Matrix entries | 146,908, plus 20,546 fill-ins |
+| Deck after expansion | 770,578 lines |
+| Largest resident size | 3.39 GB |
+| Before the first step | 40 CPU s of expansion and parsing, then 21 s of operating point by dynamic gmin stepping |
+| Time points | 821 accepted and 69 rejected, 34 a UI while clocked |
+| Steps at the 20 ps limit | 511 of the 711 clocked steps |
+| Newton iterations | 3,671, 4.1 an attempted time point |
+| Transient time split | load 71 %, factorisation 11 %, solve 4 %, truncation 5 % |
+| CPU | 160 s |
+
+Most steps now sit at the largest step, so the limit and not the truncation error sets the number of points. A looser reltol (run 15) mainly removed rejected points, smooth data and neighbour sources (run 16) removed the restarts after their breakpoints, and vntol 1e-4 (run 17) saved about 3 % of the iterations. After run 16 only 64 of the 659 clocked steps were shorter than the limit.
+
+The limit is what holds the clock edges. Against a run of the present deck with a 10 ps limit (run 22), the 20 ps limit of run 14 delays the clock edges by 4.6 ps on average, the far-pad crossings by 3.2 ps and the slicer input crossings by 6.1 ps. Run 19 (22 ps) delays them by 5.3, 5.1 and 9.2 ps, and a 25 ps limit (runs 18 and 24, the same settings) by 7.8, 6.8 and 10.3 ps, with single clock edges moving 6 to 7 ps against the run before. The step error is mostly a delay common to every edge, but 25 ps moves edges by more than a few picoseconds and was not kept. Gear integration took more points and moved every edge by about 11 ps. With vntol 1e-3 the run started differently, and die A's pad carried a different pattern before the first word (742 mV apart at 4.7 ns). abstol 1e-10 changed nothing.
+
+Run 19's settings are the lane deck's: KLU, device bypass, reltol 3e-3, vntol 1e-4, a 22 ps largest step and smooth sources. Against run 14 it takes 19 % fewer Newton iterations and 18 % fewer attempted time points. It moves no clock edge by more than 2.6 ps, no far-pad crossing by more than 3.1 ps and no slicer input crossing by more than 4.5 ps, and the energy of the cut by 0.001 %. lanemeas on the eight bits of the cut gives an eye of 593.0 mV and 0.941 UI in run 14 and 589.9 mV and 0.942 UI in run 19, a sampling offset of -0.159 and -0.161 UI and a strobe duty error of 0.072 and 0.073 UI. The far pad differs by at most 17 mV, at a neighbour edge. The CPU of the cut falls by less than the iterations, because its 60 s before the first step do not change.
+
+### Smooth neighbour sources
+
+The neighbours' edge sets the far-end crosstalk, so the tanh neighbour was checked against the ramp on the channel alone before it was used. Both drive chan_pkg behind 34 ohm with the victim terminated by 34 ohm to VDDQ at both ends, over the 272 bits of a whole lane (own run, passive deck, no corner). At the near pad die A's own falling edge (lane timing deck, tt, schematic) has a 10 to 90 % time of 83.8 ps, and its steepest slope is 0.66 of the swing per 20 to 80 % time. The ramp neighbour gives 75.2 ps and 0.76, the tanh neighbour 92.8 ps and 0.70, so the two lie on either side of the transmitter.
+
+| Channel-only figure | Ramp neighbours | Tanh neighbours |
+|---|---|---|
+| Far-end crosstalk on a quiet victim | -229 to +230 mV | -218 to +219 mV |
+| Far-pad eye of a victim driven by the sent bits | 520 mV, 0.99 UI | 517 mV, 0.99 UI |
+| Far-pad crossings of that victim | | at most 2.7 ps later, 1.6 ps on average |
+
+The smooth neighbour lowers the crosstalk peak by 5 % and the eye by 3 mV, so it does not flatter the eye. Over a whole run the neighbours change about every second bit, while the data sources change together once a word, so the neighbours set most of the breakpoints that smooth sources remove and the cut understates the saving.
+
+### Whole lane on these settings
+
+The whole lane ran once at each corner below with `signoff sim signoff/tayra.toml lane --corner C` (schematic, one segment), one corner at a time, with the machine's load average between 2 and 8. The netlists of rx_level and tx_predrv, the link model and the sampling offset of lanemeas (now with the slicer aperture) differ from those of the sign-off run, so the eye, duty and model figures below do not isolate the settings, which the 15 ns cut does.
+
+| Corner | Lane CPU s | CPU s a bit | Accepted, rejected points | Iterations | Points a clocked UI | Steps at the limit |
+|---|---|---|---|---|---|---|
+| tt | 1219 | 4.76 | 8701, 580 | 40189 | 29.4 | 6973 of 8599 |
+| ss | 1052 | 4.11 | 8491, 149 | 35767 | 28.7 | 7970 of 8390 |
+| ff | 1348 | 5.27 | 8807, 647 | 44907 | 29.8 | 6790 of 8701 |
+
+The sign-off run ran each transient twice, so its cost of 5.5, 5.1 and 6.0 s a bit at tt, ss and ff is ngspice's own analysis time of one transient, with three corners side by side. These runs give the CPU time of the whole ngspice run, parsing included, 4.76, 4.11 and 5.27 s a bit, so ff is still above the plan's 5. Before the first step the ff run spends 31 CPU s on expansion and parsing and 64 s on its operating point (1,398 Newton iterations of dynamic gmin stepping), 0.37 s a bit together. Its transient takes 4.7 iterations an attempted point, more than the cut at tt, and rejects 7 % of its points, because the edges at ff are faster.
+
+| Figure | Sign-off run, tt, ss, ff | These settings, tt, ss, ff |
+|---|---|---|
+| PRBS errors | 0 in 256 at each | 0 in 256 at each |
+| Far-pad eye height | 513, 463, 550 mV | 511, 462, 547 mV |
+| Far-pad eye width | 0.84, 0.78, 0.84 UI | 0.838, 0.770, 0.824 UI |
+| Energy | 20.0 pJ/bit at tt | 20.04, 18.08, 22.20 pJ/bit |
+| Model eye height error | 3.9, 6.0, 2.2 % | 4.3, 10.2, 2.8 % |
+| Strobe duty error | 0.026, 0.007, 0.19 UI | 0.007, 0.024, 0.25 UI |
+| duty_hi | 1 at tt and ss | 0, 0, 1 |
+
+ff stays open at 5.27 CPU s a bit after the attempts in the table: reltol 3e-3, smooth sources, vntol 1e-4 and a 22 ps limit were kept, while a 25 ps limit (6 to 7 ps on single clock edges), Gear integration, vntol 1e-3 and abstol 1e-10 were not. What is left is the step limit itself, which holds the clock edges, the kit's MOSFET evaluation at about 28 ms a Newton iteration, and the 95 s before the first step.
