@@ -20,6 +20,7 @@ The transistor lane is judged from one ngspice record. The lane deck (benches/la
 | sample_offset_ui | UI | the one of the two with the larger magnitude, signed |
 | sample_margin_ui | UI | smallest distance from a sampling instant to the nearer eye edge |
 | sample_aperture_ps | ps | aperture added to every clock edge |
+| reference_drift_mv | mV | the larger change of the two references (`--vref`, `--strobe-vref`) over the record, signed |
 | strobe_duty_even_ui, strobe_duty_odd_ui | UI | duty-cycle error of each slicer clock |
 | strobe_duty_error_ui | UI | the larger of the two |
 | energy_NAME_pj_per_bit | pJ/bit | energy of one supply source per bit |
@@ -84,6 +85,7 @@ The tool exits with status 1, and prints no figure, when any of the following ho
 - fewer than half of the pad crossings reach the slicer inputs within one UI
 - a slicer clock has no edge among the compared bits, or lacks a whole high and low phase
 - a supply source gives less than -0.01 pJ/bit, or any figure is not finite
+- either reference, averaged over the first and over the last nanosecond of the record, moves by more than 10 mV, because both ladders are fed from static supplies and such a drift means the transient began from a false operating point
 
 An option that is unknown, repeated, missing or out of range exits with status 2.
 

@@ -168,3 +168,7 @@ The sign-off run ran each transient twice, so its cost of 5.5, 5.1 and 6.0 s a b
 | duty_hi | 1 at tt and ss | 0, 0, 1 |
 
 ff stays open at 5.27 CPU s a bit after the attempts in the table: reltol 3e-3, smooth sources, vntol 1e-4 and a 22 ps limit were kept, while a 25 ps limit (6 to 7 ps on single clock edges), Gear integration, vntol 1e-3 and abstol 1e-10 were not. What is left is the step limit itself, which holds the clock edges, the kit's MOSFET evaluation at about 28 ms a Newton iteration, and the 95 s before the first step.
+
+## False operating point with device bypass
+
+In the first sign-off run on the trained codes the strobe duty error at ff was 0.19 UI and the sampling margin -0.055 UI, while tt and ss were within budget. A 30 ns copy of the lane deck at ff showed why: with device bypass the operating point ended on a false solution, with the inverters of both ladder decoders near mid-rail, about 160 mA in each ladder supply and both references near 0.97 V instead of 1.507 V (strobe) and 1.431 V (DQ). The references then charged through the first 100 ns of the record, and the slicer clocks drifted by up to 0.38 UI with them. An operating point of the same deck without bypass was correct, and so was one with bypass found by source stepping (gminsteps = 0), in 32 CPU s at ff. A nodeset or initial condition on the decoder nodes and references did not change the false solution, and an operating point computed before the transient is not reused by it. At tt source stepping fails and ngspice falls back to its transient ramp, which also gives the correct references, and at ss Newton converges directly. The lane deck now finds its operating point by source stepping, and lanemeas fails a run whose references move by more than 10 mV over the record (own operating point runs at tt, ss and ff, schematic).
