@@ -49,7 +49,7 @@ First review
      - A fixed strobe threshold near 74.4 % gives 0.096 UI of duty error when the far-pad mid level moves to 0.73 or 0.78 VDDQ.
      - Degrades margin
      - The strobe's rx_vref has a code port. It holds 75.5 % during training and takes the trained DQ code after it.
-     - Built: the strobe's ladder is rx_vref_dqs on its own trained code (see L1), and the lane prints strobe_duty_error_ui and duty_hi on the trained code at every corner (0.026 UI at tt and 0.007 UI at ss in the sign-off run).
+     - Built: the strobe's ladder is rx_vref_dqs on its own trained code (see L1), and the lane prints strobe_duty_error_ui and duty_hi on the trained code at every corner (0.006, 0.024 and 0.029 UI at tt, ss and ff in own lane runs of `signoff sim` on the present deck, schematic).
    * - R8
      - Mode bits from 100 MHz flip-flops spread 540 ps over corners, so a turnaround can add or cut a strobe edge.
      - Degrades margin at every turnaround
@@ -59,7 +59,7 @@ First review
      - The model sampled at the far-pad strobe crossing, without the receiver path delays.
      - Hides R1
      - The model places its sampler from the measured pad-to-slicer delays.
-     - Built: the model bench measures the pad-to-slicer and pad-to-clock delays and the aperture at every corner, the model places its sampler from them, and the lane prints model_sample_offset_ui beside sample_offset_ui with eye_height_error_pct (row model_agreement).
+     - Built: the model bench measures the pad-to-slicer and pad-to-clock delays and the aperture at every corner, the model places its sampler from them, and the lane prints model_sample_offset_ui beside sample_offset_ui with eye_height_error_pct (row model_agreement). The lane's own sampling instant now includes the slicer aperture as the model's does, and the two differ by 0.020, -0.044 and 0.014 UI at tt, ss and ff (sample_offset_error_ui, own lane runs). The ss difference is open (signoff/pending).
 
 Second review
 -------------
@@ -122,7 +122,7 @@ The first transistor lane was read as a designer reads it, which gave L1 to L3. 
      - The lane cost 13.5 to 17.5 CPU seconds a compared bit in the sign-off run, with 25,000 equations and 3.4 GB a segment, so CI could not stay near its aim once the model and the mismatch runs were added.
      - Blocks CI
      - Profile first, then cut what dominates, never a block, load or device.
-     - Built: the profile in the lane notes (load 51 %, factorisation and solve 44 %, 40 % of the time points forced by bench-source breakpoints), and a committed lane deck with KLU, device bypass, reltol 2e-3 and smooth bench clocks, one segment a corner. The lane prints cpu_s_per_bit at every corner. At 5.2 to 6.1 CPU seconds a bit under load it is still above the budget of 5 (signoff/pending).
+     - Built: the profile in the lane notes (load 51 %, factorisation and solve 44 %, 40 % of the time points forced by bench-source breakpoints), and a committed lane deck with KLU, device bypass, reltol 2e-3 and smooth bench clocks, one segment a corner. The lane prints cpu_s_per_bit at every corner. With reltol 3e-3, vntol 1e-4, a 22 ps largest step and smooth data and neighbour sources it took 4.63, 4.23 and 4.92 CPU seconds a bit at tt, ss and ff in own runs of the three corners side by side, within the budget of 5.
    * - L3
      - The resolve bench took about 3 CPU minutes a sample and stood outside the sign-off configuration, so resolve, resolve_mm and resolve_decisions_mm were not judged in CI.
      - Blocks the resolve rows
@@ -132,7 +132,7 @@ The first transistor lane was read as a designer reads it, which gave L1 to L3. 
      - One 10 ns RC section on each strobe clock leaves ±0.031 UI of 800 MHz ripple, locked in phase with the comparator clock, against 0.01 UI for offset and ripple together.
      - Degrades margin
      - Two RC sections on each side, 480 ns a search step.
-     - Built: rx_duty with two sections. The duty testbench gives trip offsets of -0.0006 to +0.0028 UI at the corners and two mismatch samples, and the duty_offset bench holds the comparator's offset within 0.01 UI over 30 samples (row duty_offset_mm).
+     - Built: rx_duty with two sections. The duty testbench gives trip offsets of -0.0036 to +0.0039 UI over ten mismatch samples at tt, and the duty_offset bench holds the comparator's offset within 0.01 UI over 30 samples (row duty_offset_mm).
    * - L5
      - A sign-only search leaves up to a whole code step, 0.031 to 0.034 UI of duty error on rx_vref's 0.565 % step.
      - Degrades margin
@@ -176,8 +176,8 @@ Each block's shortest testbench was run once at the crossings that the specifica
    * - C2
      - The mode flip-flops of tx_predrv have no reset, so they can start in drive with odt_b low and both leg sets on until clk800 runs (1308 ps in the testbench at ss, 1.71 V and 0 °C).
      - Start-up current and pad contention
-     - Open (a third input on the pull-down nand2, or a reset port).
-     - tx_predrv testbench at ss, 1.71 V and 0 °C. In signoff/pending.
+     - drive is the nor2 of both slave nodes, so the undecoded state with drive and odt together reads as odt, and the slave pass gates are wider to keep the mode change within its cycle. A die still powers up in whichever legal mode its flip-flops hold until clk800 runs, so two dies can start in drive together (signoff/pending, predrv_power_up).
+     - Built: tx_predrv testbench started in the undecoded state at tt, ss, ff and every crossing (overlap at most 2.7 ps).
    * - C3
      - tx_ser8 clock-to-out is 156.9 ps at ss, 1.71 V and 0 °C, because clk800b from the kit inverter arrives up to 50 ps late.
      - Misses the 150 ps budget
@@ -187,7 +187,7 @@ Each block's shortest testbench was run once at the crossings that the specifica
      - rx_vref takes 247 ns to settle a 40 mV step at ss, 1.71 V and 0 °C, because its decoder pfets are near threshold at the low taps.
      - Breaks the 200 ns allowed for each Vref code in training
      - Low-threshold switch pfets.
-     - Built: vref_settle and vref at the crossings and at tt, ss and ff. rx_vref_dqs, which has the same decoder, is not yet run at the crossings (signoff/pending).
+     - Built: vref_settle and vref at the crossings and at tt, ss and ff. rx_vref_dqs, which has the same decoder with its taps above 70 % of VDDQ, settles its 16-code step in 253 ns at ss, 1.71 V and 0 °C (vref_dqs at the crossings).
    * - C5
      - rx_preamp gain is 2.95 at ss with low resistors.
      - Misses the gain budget of 3
@@ -198,3 +198,8 @@ Each block's shortest testbench was run once at the crossings that the specifica
      - Misses the 0.05 UI budget
      - Met at 0.0492 UI with the C5 loads. The trained strobe threshold of rx_vref_dqs takes the strobe's own balance in the lane.
      - Built: rx_path at the crossings and at tt, ss and ff.
+   * - C7
+     - zq_cal settles in 77 ns at ss, 1.71 V and 0 °C against the 80 ns low phase of zq_clk, because its standard input switches are near threshold, and over 8 mismatch samples one never trips and the offset reaches -5.32 mV against ±5 mV.
+     - Breaks the zq_offset row at a crossing
+     - Low-threshold input switches.
+     - Built: zq_cal at every crossing, with 8 mismatch samples at ss and at ss, 1.71 V and 0 °C (offset -0.80 to +2.23 mV, settling 22 to 27 ns).
