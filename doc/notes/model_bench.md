@@ -11,3 +11,7 @@ In the first runs at ss (model bench, signoff sim) the pulse deck gave far_zero_
 ## Slicer table below 40 mV
 
 The slicer deck writes 1000 ps for an overdrive at which the front end made no decision or a wrong one, and at tt and ss every overdrive of 20 mV and less gives 1000 ps (slicer_wrong_decisions = 8), at ff every overdrive of 10 mV and less (6). The model reads any clock-to-output above 1.5 UI as a late decision that keeps the slicer's previous value, so in the last tt run 7476 of 301056 training decisions (2.5 %) were late (model_late_decisions). Both dies still ended training with train_done and no vref_empty. The cause lies in the front end or in the slicer deck and is followed there. The model bench does not hide it, because a decision that the transistor front end does not make is a late decision on the model too.
+
+## Planted leg fault no longer caught at ss
+
+In the sign-off run of revision ecd61c5 the planted slip of tx_leg_pu (its largest trim finger on code4) gave pu_impedance 27.4 ohm at tt and 33.9 ohm at ff, but at ss the model bench stopped without a figure. The ZQ deck picks the codes of the characterisation decks by its own end-code rule, and on the faulted leg table, whose conductance repeats every 32 codes, that gives pull-up code 16 and pull-down code 58 at ss. An operating point of that run's pulse deck (own run of the deck with a print added) showed die A's crosstalk-line pre-driver with pu_on_b and pd_on both low and both near pads at VDDQ, so its mode flip-flops had settled in odt rather than in drive with a zero, and the deck refused its zero level as it should. The row then has no value at ss, which the sign-off command does not count as a catch. The deck's zero-level operating point rests on the mode flip-flops of tx_predrv, which have no reset, and on other codes they settle differently. The fault stands on the pending list until the pulse deck forces the mode of its pre-drivers, or tx_predrv gets a reset.
