@@ -93,9 +93,13 @@ xpre_sb lo lo hi clk800 clk800b vcore 0 pu_on_b_sb pd_on_sb tx_predrv
 xdrv_sb dqs_b pu_on_b_sb pd_on_sb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_sb dqs_b vddq 0 io_esd
 
-* Die B's mode flip-flops run on clk800, which is high at the start, so the operating point
-* leaves them in odt. The die A flip-flops of the DQS and crosstalk lines run on clk800q, low
-* at the start, which leaves them in drive.
+* The mode flip-flops have no reset, and with the clocks static one latch of each holds
+* whatever the operating point lands on, which on some codes was odt on the crosstalk line.
+* The flip-flops on clk800 start in odt and those of the DQS and crosstalk lines on clk800q
+* in drive, the states that the first clock edges of the transient also give.
+.nodeset v(xpre_x.ft1)=0 v(xpre_x.gt1)=0 v(xpre_s.ft1)=0 v(xpre_s.gt1)=0
+.nodeset v(xpre_v.ft1)={vdd} v(xpre_v.gt1)={vdd} v(xpre_vb.ft1)={vdd} v(xpre_vb.gt1)={vdd}
+.nodeset v(xpre_xb.ft1)={vdd} v(xpre_xb.gt1)={vdd} v(xpre_sb.ft1)={vdd} v(xpre_sb.gt1)={vdd}
 
 * wire estimates as in the slice, receiver inputs of both dies
 cdout_v dout_v 0 4f

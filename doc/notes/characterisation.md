@@ -66,3 +66,7 @@ The whole model bench (`signoff sim signoff/tayra.toml model`, own runs with the
 ## Still over 30 CPU s
 
 In the whole model bench runs at tt and ff the pulse deck took 119 and 133 CPU s and held 3.7 GB, most of it in expanding and parsing its kit transistors and in a transient that runs at the 40 ps limit. The duty testbench took 156 and 176 CPU s, of which the 20 ns strobe run was 78 and 90 s. Its length is set by the slow settling of the channel's skin branches, and the far-pad levels still fall by 0.1 to 0.3 mV a period at its end. zq_cal took 40 and 41 CPU s, because each of its 212 comparisons needs about 67 time points. path.sp took 34 and 48 CPU s and keeps its 10 ps limit, because a longer step moved the delays by more than a picosecond. The leg_table deck (43 and 45 CPU s) and the impedance deck (12 and 19 CPU s) were not changed here.
+
+## Pulse deck on the mode flip-flops' power-up state
+
+The pulse deck's operating points rest on the mode flip-flops of tx_predrv, which have no reset, and with the bench clocks static one latch of each holds whatever the solver lands on. With the planted leg fault at ss the operating point left the crosstalk line's pre-driver in odt, and the deck refused its zero level. In the same runs without the fault, the ss transient, whose own operating point is found with device bypass, started with far_one_v at 1.70709 V instead of VDDQ, and its strobe pulse was 43 mV off at 1.13 ns and the victim 6 mV off, against a run of the same deck without bypass. The deck now sets nodesets on the slave nodes of every pre-driver, drive for the two on clk800q and odt for the four on clk800, the states that the first clock edges of the transient give. With them the ss pulse table lies within 1.5 mV of the run without bypass, which is unchanged by the nodesets, and the tt and ff tables moved by at most 0.05 mV (own runs of the model bench's pulse decks, schematic).
