@@ -154,6 +154,11 @@ The first transistor lane was read as a designer reads it, which gave L1 to L3. 
      - rx_strobe is allowed 6 mA with its buffers.
      - Built: energy row at tt with an eighth of the strobe path.
 
+Burst postamble
+---------------
+
+The logic bench showed the last word of every burst reaching rx_word only with the next burst, because the deserialiser takes a byte on the strobe edges that follow it. Every burst now ends with one postamble byte of ones in drive, and the receive gearbox counts bytes from the start of each burst. This changes the plan's burst and the strobe edges that a turnaround adds, and it has not yet had the plan's review (signoff/pending, review_postamble). The logic bench requires every word once and in order in each of its cases.
+
 Crossed corners
 ---------------
 
