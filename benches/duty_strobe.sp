@@ -43,9 +43,11 @@ vmode_a0 mode_a0 0 {vdd}
 vmode_a1 mode_a1 0 0
 vmode_b0 mode_b0 0 0
 vmode_b1 mode_b1 0 {vdd}
+* the logic's reset, released before the run
+vrst_n rst_n 0 {vdd}
 ven en 0 {vdd}
 
-xdqs_tx_a clk800q clk800qb mode_a0 mode_a1 pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5
+xdqs_tx_a clk800q clk800qb mode_a0 mode_a1 rst_n pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 en en en en en en en dqs_a vdd_tx_a vddq_a 0 tayra_dqs_tx
 cin_dqs_a dqs_a 0 30f
 
@@ -61,7 +63,7 @@ rqn2_b qn2_b vterm 34
 * channel (L/R near 8 ns) start near their periodic state. Without it both levels drift for some 60 ns.
 ipreset dqs_a 0 pwl(0 {0.4*vdd/34} {start} {0.4*vdd/34} {start+50p} 0)
 
-xdqs_tx_b clk800q clk800qb mode_b0 mode_b1 pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5
+xdqs_tx_b clk800q clk800qb mode_b0 mode_b1 rst_n pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 en en en en en en en dqs_b vdd_tx_b vddq_b 0 tayra_dqs_tx
 
 * die B receives, loaded as in the lane

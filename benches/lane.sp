@@ -98,6 +98,8 @@ vmode_a0 mode_a0 0 {vdd}
 vmode_a1 mode_a1 0 0
 vmode_b0 mode_b0 0 0
 vmode_b1 mode_b1 0 {vdd}
+* the logic's reset, released before the run
+vrst_n rst_n 0 {vdd}
 
 * code bits from codes.spice, bit i = floor(code/2^i) mod 2, die A's drive codes and die B's own
 vpu_code_a0 pu_code_a0 0 {vdd*(floor(pu_code_a)-2*floor(pu_code_a/2))}
@@ -164,7 +166,7 @@ rqn1_b qn1_b vterm 34
 rqn2_b qn2_b vterm 34
 
 xlane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b clk800q clk800qb
-+ mode_a0 mode_a1 mode_b0 mode_b1
++ mode_a0 mode_a1 mode_b0 mode_b1 rst_n rst_n
 + pu_code_a0 pu_code_a1 pu_code_a2 pu_code_a3 pu_code_a4 pu_code_a5 pd_code_a0 pd_code_a1 pd_code_a2 pd_code_a3 pd_code_a4 pd_code_a5
 + pu_code_b0 pu_code_b1 pu_code_b2 pu_code_b3 pu_code_b4 pu_code_b5 pd_code_b0 pd_code_b1 pd_code_b2 pd_code_b3 pd_code_b4 pd_code_b5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6

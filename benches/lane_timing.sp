@@ -78,6 +78,8 @@ vmode_a0 mode_a0 0 {vdd}
 vmode_a1 mode_a1 0 0
 vmode_b0 mode_b0 0 0
 vmode_b1 mode_b1 0 {vdd}
+* the logic's reset, released before the run
+vrst_n rst_n 0 {vdd}
 
 vpu_code_a0 pu_code_a0 0 {vdd*(floor(pu_code_a)-2*floor(pu_code_a/2))}
 vpu_code_a1 pu_code_a1 0 {vdd*(floor(pu_code_a/2)-2*floor(pu_code_a/4))}
@@ -119,12 +121,12 @@ rnb1_b nb1_b vterm 34
 rnb2_b nb2_b vterm 34
 
 * die A's data transmitter, die B's termination alone
-xdq_tx_a d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b mode_a0 mode_a1
+xdq_tx_a d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b mode_a0 mode_a1 rst_n
 + pu_code_a0 pu_code_a1 pu_code_a2 pu_code_a3 pu_code_a4 pu_code_a5 pd_code_a0 pd_code_a1 pd_code_a2 pd_code_a3 pd_code_a4 pd_code_a5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 pad_a vdd_ser_a vdd_predrv_a vddq_a 0 tayra_dq_tx
 cin_a pad_a 0 30f
 xchan nb1_a pad_a nb2_a nb1_b pad_b nb2_b 0 chan_pkg
-xpredrv_b 0 mode_b0 mode_b1 clk800 clk800b vdd_predrv_b 0 pu_on_b_b pd_on_b_b tx_predrv
+xpredrv_b 0 mode_b0 mode_b1 rst_n clk800 clk800b vdd_predrv_b 0 pu_on_b_b pd_on_b_b tx_predrv
 xdrv_b pad_b pu_on_b_b pd_on_b_b pu_code_b0 pu_code_b1 pu_code_b2 pu_code_b3 pu_code_b4 pu_code_b5
 + pd_code_b0 pd_code_b1 pd_code_b2 pd_code_b3 pd_code_b4 pd_code_b5
 + leg_en0 leg_en1 leg_en2 leg_en3 leg_en4 leg_en5 leg_en6 vddq_b 0 tx_drv

@@ -66,40 +66,46 @@ xquiet iquiet quiet vbench 0 bench_inv
 
 * DQ line: the serialiser's last stage, die A driving, die B terminating
 xmux_v dq0 dq1 clk800b clk800 vcore 0 dout_v tx_latch_mux
-xpre_v dout_v hi lo clk800 clk800b vcore 0 pu_on_b_v pd_on_v tx_predrv
+xpre_v dout_v hi lo hi clk800 clk800b vcore 0 pu_on_b_v pd_on_v tx_predrv
 xdrv_v pad_a pu_on_b_v pd_on_v pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_v pad_a vddq 0 io_esd
 xchan_v qv1_a pad_a qv2_a qv1_b pad_b qv2_b 0 chan_pkg
-xpre_vb lo lo hi clk800 clk800b vcore 0 pu_on_b_vb pd_on_vb tx_predrv
+xpre_vb lo lo hi hi clk800 clk800b vcore 0 pu_on_b_vb pd_on_vb tx_predrv
 xdrv_vb pad_b pu_on_b_vb pd_on_vb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_vb pad_b vddq 0 io_esd
 
 * crosstalk line: die A holds a one, neighbour 1 is the aggressor, neighbour 2 stays quiet
-xpre_x quiet hi lo clk800q clk800qb vcore 0 pu_on_b_x pd_on_x tx_predrv
+xpre_x quiet hi lo hi clk800q clk800qb vcore 0 pu_on_b_x pd_on_x tx_predrv
 xdrv_x pad_xa pu_on_b_x pd_on_x pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_x pad_xa vddq 0 io_esd
 xchan_x nx1_a pad_xa qx2_a nx1_b pad_xb qx2_b 0 chan_pkg
-xpre_xb lo lo hi clk800 clk800b vcore 0 pu_on_b_xb pd_on_xb tx_predrv
+xpre_xb lo lo hi hi clk800 clk800b vcore 0 pu_on_b_xb pd_on_xb tx_predrv
 xdrv_xb pad_xb pu_on_b_xb pd_on_xb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_xb pad_xb vddq 0 io_esd
 
 * DQS line: its own mux with a zero on d1, copy of the channel with quiet lines
 xmux_s dqs0 dqs1 clk800q clk800qb vcore 0 dout_s tx_latch_mux
-xpre_s dout_s hi lo clk800q clk800qb vcore 0 pu_on_b_s pd_on_s tx_predrv
+xpre_s dout_s hi lo hi clk800q clk800qb vcore 0 pu_on_b_s pd_on_s tx_predrv
 xdrv_s dqs_a pu_on_b_s pd_on_s pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_s dqs_a vddq 0 io_esd
 xchan_s qs1_a dqs_a qs2_a qs1_b dqs_b qs2_b 0 chan_pkg
-xpre_sb lo lo hi clk800 clk800b vcore 0 pu_on_b_sb pd_on_sb tx_predrv
+xpre_sb lo lo hi hi clk800 clk800b vcore 0 pu_on_b_sb pd_on_sb tx_predrv
 xdrv_sb dqs_b pu_on_b_sb pd_on_sb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 hi hi hi hi hi hi hi vddq 0 tx_drv
 xesd_sb dqs_b vddq 0 io_esd
 
-* The mode flip-flops have no reset, and with the clocks static one latch of each holds
-* whatever the operating point lands on, which on some codes was odt on the crosstalk line.
-* The flip-flops on clk800 start in odt and those of the DQS and crosstalk lines on clk800q
-* in drive, the states that the first clock edges of the transient also give.
+* The deck holds rst_n released, and with the clocks static one latch of each mode flip-flop
+* holds whatever the operating point lands on, which on some codes was odt on the crosstalk line
+* and mid-rail once the reset was added. The flip-flops on clk800 start in odt and those of the
+* DQS and crosstalk lines on clk800q in drive, the states that the first clock edges of the
+* transient also give. clk800 is high at the operating point, so its masters hold the state and
+* their slaves follow; clk800q is low, so its slaves hold.
 .nodeset v(xpre_x.ft1)=0 v(xpre_x.gt1)=0 v(xpre_s.ft1)=0 v(xpre_s.gt1)=0
 .nodeset v(xpre_v.ft1)={vdd} v(xpre_v.gt1)={vdd} v(xpre_vb.ft1)={vdd} v(xpre_vb.gt1)={vdd}
 .nodeset v(xpre_xb.ft1)={vdd} v(xpre_xb.gt1)={vdd} v(xpre_sb.ft1)={vdd} v(xpre_sb.gt1)={vdd}
+.nodeset v(xpre_v.fs1)=0 v(xpre_v.fm1)={vdd} v(xpre_v.gs1)=0 v(xpre_v.gm1)={vdd}
+.nodeset v(xpre_vb.fs1)=0 v(xpre_vb.fm1)={vdd} v(xpre_vb.gs1)=0 v(xpre_vb.gm1)={vdd}
+.nodeset v(xpre_xb.fs1)=0 v(xpre_xb.fm1)={vdd} v(xpre_xb.gs1)=0 v(xpre_xb.gm1)={vdd}
+.nodeset v(xpre_sb.fs1)=0 v(xpre_sb.fm1)={vdd} v(xpre_sb.gs1)=0 v(xpre_sb.gm1)={vdd}
 
 * wire estimates as in the slice, receiver inputs of both dies
 cdout_v dout_v 0 4f

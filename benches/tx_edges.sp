@@ -34,7 +34,7 @@ rdin sdin adin 50
 xdin adin din vbench 0 bench_inv
 
 * pre-driver, with current sense on its outputs
-xpre din mode0 mode1 clk800 clk800b vpre 0 pre_pu_on_b pre_pd_on tx_predrv
+xpre din mode0 mode1 vpre clk800 clk800b vpre 0 pre_pu_on_b pre_pd_on tx_predrv
 vsu pre_pu_on_b pu_on_b 0
 vsd pre_pd_on pd_on 0
 

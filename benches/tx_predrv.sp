@@ -40,16 +40,21 @@ vsmode0 smode0 0 pwl(0 {vdd} 5.675n {vdd} 5.725n 0 25.675n 0 25.725n {vdd} 30.67
 + 39.425n 0 39.475n {vdd})
 vsmode1 smode1 0 pwl(0 {vdd} 25.675n {vdd} 25.725n 0 30.675n 0 30.725n {vdd} 35.675n {vdd} 35.725n 0
 + 43.175n 0 43.225n {vdd})
+* rst_n pulses low from 0.2 to 0.7 ns, while clk800 is still stopped low
+vsrst srst 0 pwl(0 0 0.175n 0 0.225n {vdd} 0.675n {vdd} 0.725n 0)
 rdin sdin adin 50
 rmode0 smode0 amode0 50
 rmode1 smode1 amode1 50
+rrst srst arst 50
 xdin adin din vbench 0 bench_inv4
 xmode0 amode0 mode0 vbench 0 bench_inv4
 xmode1 amode1 mode1 vbench 0 bench_inv4
+xrst arst rst_n vbench 0 bench_inv4
 
-xdut din mode0 mode1 clk800 clk800b vpre 0 pu_on_b pd_on tx_predrv
+xdut din mode0 mode1 rst_n clk800 clk800b vpre 0 pu_on_b pd_on tx_predrv
 
-* both slaves start in the pair the decode never sends, drive with odt, as they can at power-up
+* both slaves start in the pair the decode never sends, drive with odt, as they can at power-up;
+* it must read as odt until the reset pulse, then off until the first clock edge
 .ic v(xdut.ft1)=0 v(xdut.gt1)={vdd}
 
 * driver with every leg on at a middle code, pad into 50 ohm to vddq and a 200 fF pad estimate
@@ -64,6 +69,6 @@ tran 5p 50n
 let supply = -i(vpre)
 set wr_singlescale
 set wr_vecnames
-wrdata predrv.dat v(vpre) supply v(clk800) v(din) v(mode0) v(mode1) v(pu_on_b) v(pd_on) v(pad)
+wrdata predrv.dat v(vpre) supply v(clk800) v(din) v(mode0) v(mode1) v(rst_n) v(pu_on_b) v(pd_on) v(pad)
 .endc
 .end

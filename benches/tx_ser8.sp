@@ -87,7 +87,7 @@ xdut d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk200b clk400 clk400b clk800 clk800b vser 0
 
 * real pre-driver in drive mode as the load, each driver input estimated at 150 fF with 9 fF of wire
 cdout dout 0 4f
-xload dout vpre 0 clk800 clk800b vpre 0 pu_on_b pd_on tx_predrv
+xload dout vpre 0 vpre clk800 clk800b vpre 0 pu_on_b pd_on tx_predrv
 cpu_on_b pu_on_b 0 159f
 cpd_on pd_on 0 159f
 

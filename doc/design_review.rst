@@ -181,8 +181,8 @@ Each block's shortest testbench was run once at the crossings that the specifica
    * - C2
      - The mode flip-flops of tx_predrv have no reset, so they can start in drive with odt_b low and both leg sets on until clk800 runs (1308 ps in the testbench at ss, 1.71 V and 0 °C).
      - Start-up current and pad contention
-     - drive is the nor2 of both slave nodes, so the undecoded state with drive and odt together reads as odt, and the slave pass gates are wider to keep the mode change within its cycle. A die still powers up in whichever legal mode its flip-flops hold until clk800 runs, so two dies can start in drive together (signoff/pending, predrv_power_up).
-     - Built: tx_predrv testbench started in the undecoded state at tt, ss, ff and every crossing (overlap at most 2.7 ps).
+     - drive is the nor2 of both slave nodes, so the undecoded state with drive and odt together reads as odt, and the slave pass gates are wider to keep the mode change within its cycle. The die's reset rst_n, a port beyond the plan's block table, holds the outputs off while it is low, so two dies in reset never drive against each other.
+     - Built: tx_predrv testbench started in the undecoded state, then a reset pulse with the clock stopped, at tt, ss, ff and every crossing (overlap at most 2.7 ps, predrv_reset_errors 0).
    * - C3
      - tx_ser8 clock-to-out is 156.9 ps at ss, 1.71 V and 0 °C, because clk800b from the kit inverter arrives up to 50 ps late.
      - Misses the 150 ps budget

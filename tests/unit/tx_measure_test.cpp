@@ -148,7 +148,15 @@ struct PredriverCase {
     double pd_delay = 100e-12;
     double mode_delay = 150e-12;
     bool retimed = true;
+    bool reset_clears = true; // false: the outputs sit in odt from power-up to the first clock edge
+    bool reset_holds = true;  // false: off in reset, then odt from the release to the first clock edge
+    bool with_reset = true;   // false: no rst_n column
+    bool reset_pulsed = true; // false: rst_n stays high
 };
+
+// rst_n low from 0.3 ns to 0.7 ns, before the first clock edge at 1 ns
+const std::vector<std::pair<double, bool>> reset_pulse = {{0.3e-9, false}, {0.7e-9, true}};
+const double reset_release = 0.7e-9 + edge / 2;
 
 Waves predriver_waves(const PredriverCase &c)
 {
@@ -173,6 +181,8 @@ Waves predriver_waves(const PredriverCase &c)
     auto state = [&](double t, bool pull_up) {
         bool drive = t >= drive_at && t < odt_at;
         bool odt = t >= odt_at;
+        if (t < start && (!c.reset_clears || (!c.reset_holds && t >= reset_release)))
+            odt = true;
         if (odt)
             return pull_up ? false : false;
         if (!drive)
@@ -194,15 +204,17 @@ Waves predriver_waves(const PredriverCase &c)
     }
     bool pu_first = state(0, true);
     bool pd_first = state(0, false);
-    return build({{"v(vpre)", [](double) { return vdd; }},
+    std::vector<Signal> signals = {{"v(vpre)", [](double) { return vdd; }},
                   {"supply", [](double) { return 1e-3; }},
                   {"v(clk800)", [](double t) { return square(1.25e-9, start, t); }},
                   {"v(din)", [din](double t) { return ramp(din, false, t); }},
                   {"v(mode0)", [mode0](double t) { return ramp(mode0, false, t); }},
                   {"v(mode1)", [mode1](double t) { return ramp(mode1, false, t); }},
                   {"v(pu_on_b)", [pu, pu_first](double t) { return ramp(pu, pu_first, t); }},
-                  {"v(pd_on)", [pd, pd_first](double t) { return ramp(pd, pd_first, t); }}},
-        stop);
+                  {"v(pd_on)", [pd, pd_first](double t) { return ramp(pd, pd_first, t); }}};
+    if (c.with_reset)
+        signals.push_back({"v(rst_n)", [&c](double t) { return c.reset_pulsed ? ramp(reset_pulse, true, t) : vdd; }});
+    return build(signals, stop);
 }
 
 }
@@ -218,6 +230,25 @@ TEST(predriver_known_delays)
     check::near(r.gap_min * 1e12, -20, 3, "gap");
     check::near(r.mode_delay_worst * 1e12, 150, 3, "mode delay");
     check::near(r.energy_per_bit * 1e12, 1.125, 0.03, "energy of 1 mA at 1.8 V over a UI");
+    check::that(r.reset_checks == 2 && r.reset_errors == 0, "off at the end of reset and after it");
+}
+
+TEST(predriver_reset_each_sample)
+{
+    PredriverCase ignored;
+    ignored.reset_clears = false;
+    auto r = check_predriver(predriver_waves(ignored));
+    check::that(r.reset_checks == 2 && r.reset_errors == 2, "odt through reset fails both samples");
+    PredriverCase lost;
+    lost.reset_holds = false;
+    r = check_predriver(predriver_waves(lost));
+    check::that(r.reset_checks == 2 && r.reset_errors == 1, "odt after the release fails the second sample only");
+    PredriverCase missing;
+    missing.with_reset = false;
+    check::throws<WaveError>([&] { check_predriver(predriver_waves(missing)); }, "no rst_n column");
+    PredriverCase unpulsed;
+    unpulsed.reset_pulsed = false;
+    check::throws<MeasureError>([&] { check_predriver(predriver_waves(unpulsed)); }, "rst_n never low");
 }
 
 TEST(predriver_overlap_in_both_orders)

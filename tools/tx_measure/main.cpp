@@ -49,6 +49,8 @@ int main(int argc, char **argv)
             std::printf("predrv_mode_delay_min_ps = %.1f\n", r.mode_delay_min * 1e12);
             std::printf("predrv_mode_cut_ps = %.1f\n", r.mode_cut_worst * 1e12);
             std::printf("predrv_energy_pj_per_bit = %.3f\n", r.energy_per_bit * 1e12);
+            std::printf("predrv_reset_checks = %d\n", r.reset_checks);
+            std::printf("predrv_reset_errors = %d\n", r.reset_errors);
             return 0;
         }
         std::fprintf(stderr, "usage: tx_measure ser8|predrv [FILE]\n");

@@ -319,6 +319,26 @@ PredriverResult check_predriver(const Waves &waves)
     if (bits == 0)
         throw MeasureError("no whole bit in steady drive");
     result.energy_per_bit = energy / bits;
+
+    // reset: off (pull-up and pull-down released) at the end of each low pulse of rst_n,
+    // and still off halfway to the next clock edge, which shows that the flip-flops took it
+    auto reset = crossings(t, waves.column("v(rst_n)"), threshold);
+    auto off_at = [&](double when) {
+        ++result.reset_checks;
+        if (!high(waves, "v(pu_on_b)", when, threshold) || high(waves, "v(pd_on)", when, threshold))
+            ++result.reset_errors;
+    };
+    for (std::size_t i = 0; i + 1 < reset.size(); ++i) {
+        if (reset[i].rising || !reset[i + 1].rising)
+            continue;
+        double release = reset[i + 1].time;
+        off_at(release - std::min(10e-12, (release - reset[i].time) / 4));
+        long k = last_before(rising, release);
+        double next = k + 1 < static_cast<long>(rising.size()) ? rising[k + 1] : t.back();
+        off_at((release + next) / 2);
+    }
+    if (result.reset_checks == 0)
+        throw MeasureError("no whole low pulse on rst_n");
     return result;
 }
 

@@ -44,8 +44,12 @@ struct PredriverResult {
     double mode_delay_min = 0;
     double mode_cut_worst = 0;
     double energy_per_bit = 0;
+    int reset_checks = 0;
+    int reset_errors = 0;
 };
 
+// rst_n must hold at least one low pulse: the outputs are read as off at its end and
+// halfway from its release to the next rising clk800 edge
 PredriverResult check_predriver(const Waves &waves);
 
 }

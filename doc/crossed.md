@@ -107,7 +107,7 @@ Seven failures were found, at ss_cold and ss_rc_low, both on the slow process co
 | Block | Crossing | Failure | Fix, now in the cell |
 |---|---|---|---|
 | tx_predrv | ss_cold | the change from off to drive was taken one clk800 cycle late, so the testbench printed no figure | wider mode decode ahead of the flip-flops |
-| tx_predrv | ss_cold | predrv_overlap_ps 1308.5, both sides on from power-up until the first clock edge | drive gated by odt, wider slave pass gates |
+| tx_predrv | ss_cold | predrv_overlap_ps 1308.5, both sides on from power-up until the first clock edge | drive gated by odt, wider slave pass gates; later a reset port that holds the outputs off |
 | tx_ser8 | ss_cold | ser8_clk_to_out_ps 156.9 | width moved from the d1 half of the tx_latch_mux select stage to the d0 half |
 | rx_vref | ss_cold | settling 200.2 and 246.9 ns | low-threshold decoder pfets |
 | rx_preamp | ss_rc_low | preamp_gain 2.95 | longer load resistors |
@@ -180,7 +180,7 @@ Budgets are a gain of 3, 1.2 GHz, 30 fF and 0.05 UI. The receiver's own results 
 
 ### tx_predrv start-up state
 
-drive becomes the nor2 of ft1 and gt1 in place of the inverter on ft1 (xf12 8 um in series with a new 8 um pfet xf17 on gt1, and a new 0.42 um nfet xf18 on gt1), and the slave pass gates xf9, xf10, xg9 and xg10 go from 0.84/1.26 to 1.26/1.89 um. The tx_predrv testbench now starts both slaves in the drive and odt pair, in which the unchanged cell gave 1245 ps of overlap at tt and 1308.5 ps at ss_cold. With the cell as it now stands:
+drive becomes the nor2 of ft1 and gt1 in place of the inverter on ft1 (xf12 8 um in series with a new 8 um pfet xf17 on gt1, and a new 0.42 um nfet xf18 on gt1), and the slave pass gates xf9, xf10, xg9 and xg10 go from 0.84/1.26 to 1.26/1.89 um. The tx_predrv testbench now starts both slaves in the drive and odt pair, in which the unchanged cell gave 1245 ps of overlap at tt and 1308.5 ps at ss_cold. With this fix, before the cell took its reset:
 
 | Figure | ss_cold | ff_hot | ss_rc_low | ff_rc_high | tt | ss | ff | Budget |
 |---|---|---|---|---|---|---|---|---|
@@ -190,7 +190,7 @@ drive becomes the nor2 of ft1 and gt1 in place of the inverter on ft1 (xf12 8 um
 | predrv_mode_delay_min_ps | 271.8 | 208.5 | 282.0 | 158.8 | 211.5 | 282.0 | 158.8 | above 0 |
 | predrv_mode_cut_ps | 89.0 | 63.8 | 91.8 | 72.9 | 57.9 | 91.8 | 72.9 | none |
 
-The mode changes reach the outputs 14 to 69 ps later than before at ss_cold. tx_edges at tt, ss and ff gave the pad edges and energy of the unchanged cell. The versions tried are in the tx_predrv design notes.
+The mode changes reach the outputs 14 to 69 ps later than before at ss_cold. tx_edges at tt, ss and ff gave the pad edges and energy of the unchanged cell. The versions tried are in the tx_predrv design notes. The reset port added after it, which holds the outputs off while the die's rst_n is low, moved these figures by at most 3 ps, and its testbench figures at every corner and crossing are in those notes too (Two dies in drive from power-up).
 
 ### zq_cal input switches
 

@@ -45,6 +45,7 @@ The mode pins are decoded and then retimed by two flip-flops on the rising edge 
 |---|---|---|
 | din | in | serial data from tx_ser8 or the strobe mux |
 | mode0, mode1 | in | mode, sampled on the rising edge of clk800 |
+| rst_n | in | the die's asynchronous reset, the one the logic takes; low holds the outputs off |
 | clk800, clk800b | in | retiming clock (clk800_q and its complement for the strobe) |
 | vdd, vss | supply | pre-driver supply and ground |
 | pu_on_b | out | low turns the pull-up legs on |
@@ -57,7 +58,7 @@ The mode pins are decoded and then retimed by two flip-flops on the rising edge 
 | 10 | odt | 0 | 0 |
 | 11 | off | 1 | 0 |
 
-The flip-flops have no reset. drive is the nor2 of the two slave nodes rather than the inverse of the drive slave alone, so the pair that the decode never sends (drive with odt), which the flip-flops can hold from power-up, reads as odt. A die therefore never turns on its pull-up and pull-down legs together, whatever the state of the flip-flops or the level of a stopped clock. Until clk800 runs, though, each die keeps whatever mode its flip-flops hold, so two dies can both start in drive. The first rising edge of clk800 loads the mode from the pins.
+drive is the nor2 of the two slave nodes rather than the inverse of the drive slave alone, so the pair that the decode never sends (drive with odt), which the flip-flops can hold from power-up, reads as odt. A die therefore never turns on its pull-up and pull-down legs together, whatever the state of the flip-flops or the level of a stopped clock. rst_n, the die's reset, clears drive (a third input of that nor2) and holds odt_b high (a second input of its nand2), so while it is low the outputs are off whatever the flip-flops hold and whether clk800 runs or not, and two dies held in reset never drive against each other. Each slave's keeper then takes the off state, so with the clock stopped low the outputs stay off after the release. The logic holds its mode pins at off through reset, so the first rising edge of clk800 loads off in any case. rst_n is a port that the plan's block table does not give tx_predrv.
 
 The strobe instance must take clk800_q on its clock pins so that its mode changes land on the strobe half-cycle boundaries.
 
@@ -67,7 +68,7 @@ Both testbenches feed every clock and data input from a 50 ohm source with 50 ps
 
 benches/tx_ser8.sp sends twelve words of PRBS7 and loads dout with the real tx_predrv in drive mode, its outputs loaded by 159 fF each. The reader takes the word at each capturing edge of clk200 from the cell pins and samples dout in the middle of each UI, placed from the clk800 edges and the median clock-to-out.
 
-benches/tx_predrv.sp drives din with a PRBS7 stream that moves 100 ps after each clk800 edge at the source, close to the serialiser output, and steps the mode through off, drive, odt, drive, 11, odt and off. The mode pins move 325 ps before a rising edge of clk800, so a path that is not retimed shows as a negative mode delay. Both slaves start in the unused pair (drive with odt) by .ic, so predrv_overlap_ps shows a cell that lets that pair turn both sides on before the first clock edge. The load is the real tx_drv with all legs enabled at code 32, its pad on 50 ohm to vddq and 200 fF.
+benches/tx_predrv.sp drives din with a PRBS7 stream that moves 100 ps after each clk800 edge at the source, close to the serialiser output, and steps the mode through off, drive, odt, drive, 11, odt and off. The mode pins move 325 ps before a rising edge of clk800, so a path that is not retimed shows as a negative mode delay. Both slaves start in the unused pair (drive with odt) by .ic, so predrv_overlap_ps shows a cell that lets that pair turn both sides on before the first clock edge. rst_n then pulses low from 0.2 to 0.7 ns, before the clock starts, and the reader counts as predrv_reset_errors each of two samples, the end of the pulse and halfway from its release to the first clock edge, at which the outputs are not off. The load is the real tx_drv with all legs enabled at code 32, its pad on 50 ohm to vddq and 200 fF.
 
 | Figure | Meaning |
 |---|---|

@@ -70,3 +70,7 @@ In the whole model bench runs at tt and ff the pulse deck took 119 and 133 CPU s
 ## Pulse deck on the mode flip-flops' power-up state
 
 The pulse deck's operating points rest on the mode flip-flops of tx_predrv, which have no reset, and with the bench clocks static one latch of each holds whatever the solver lands on. With the planted leg fault at ss the operating point left the crosstalk line's pre-driver in odt, and the deck refused its zero level. In the same runs without the fault, the ss transient, whose own operating point is found with device bypass, started with far_one_v at 1.70709 V instead of VDDQ, and its strobe pulse was 43 mV off at 1.13 ns and the victim 6 mV off, against a run of the same deck without bypass. The deck now sets nodesets on the slave nodes of every pre-driver, drive for the two on clk800q and odt for the four on clk800, the states that the first clock edges of the transient give. With them the ss pulse table lies within 1.5 mV of the run without bypass, which is unchanged by the nodesets, and the tt and ff tables moved by at most 0.05 mV (own runs of the model bench's pulse decks, schematic).
+
+## Pulse deck operating point at mid-rail after the pre-driver reset
+
+Once tx_predrv had its reset, the pulse deck at tt stopped with "measure near_80 out of interval". Its zero-level operating point (a copy of the deck with the operating point printed) had the flip-flops of the four pre-drivers on clk800 at mid-rail, ft1 and gt1 both at 0.83 V, so die B's termination was off and the far pad sat at 0 V. clk800 is high at the operating point, so those slaves are transparent and their masters hold the state, and the nodesets on the slave nodes alone no longer steered the solver. Nodesets on the master nodes of those four pre-drivers (fs1 and gs1 low, fm1 and gm1 high, the odt state that the slaves already had) give far_zero_v of 0.924943 V at tt, that of the earlier tt runs.

@@ -27,7 +27,7 @@ With the fix, the testbench gave the figures below (`signoff sim` on the cell as
 
 ss_rc_low repeats ss and ff_rc_high repeats ff, because nothing in the testbench follows the passive corners. The din path is untouched, so predrv_delay_ps moved by 0.6 ps at most. The mode changes arrive later than before (by 14 to 69 ps at ss_cold), and predrv_mode_cut_ps now runs from 58 to 92 ps. The tx_edges testbench with the fixed cell gave the pad edges and energy of the unchanged cell at tt, ss and ff (pad_fall_ps 68.4, 87.4 and 57.8). The lane, the pulse deck and lane_timing, which also hold tx_predrv, were not run with the fix.
 
-Until clk800 runs, each die still keeps whatever mode its flip-flops hold, so the two dies can both start in drive and fight each other through their own legs. Only the first clk800 edge, with the logic holding the mode pins at off, ends that.
+Until clk800 runs, each die still kept whatever mode its flip-flops held, so the two dies could both start in drive and fight each other through their own legs. tx_predrv now takes the die's reset, which holds its outputs off while it is low, whatever the flip-flops hold and whether the clock runs (tx_predrv design notes, Two dies in drive from power-up).
 
 ## Serialiser clock-to-out over 150 ps at ss and 0 °C
 

@@ -32,3 +32,21 @@ A reset would add a port. The fix instead makes drive the nor2 of ft1 and gt1 in
 Version 1 loads gt1 with 8 um of pfet gate and ft1 with 4 um more, so the mode changes came 17 to 96 ps later, the change into odt most. Version 2 kept gt1 light but let odt_b rise one inverter ahead of drive on a change from odt to drive, and with din high pu_on_b rose for 177 ps at tt (the pull-up let go in the middle of a one). Version 3 is the fix. Its slave pass gates (xf9, xf10, xg9, xg10) are 1.5 times wider to carry the extra load, which recovers about a third of the delay that version 1 added. The mode changes still arrive 14 to 69 ps later than in the unchanged cell at ss_cold, and predrv_mode_cut_ps lies between 58 and 92 ps over the corners run. The wider pass gates also load fm1 and gm1, which eats into the 86 ps by which fm1 beat the master's closing edge at ss_cold. That margin was not measured again, but the mode change was still taken on its intended edge at ss_cold.
 
 The other clock level was checked with a short deck of its own, not kept in the project: clk800 stopped high, both masters and both slaves forced to the same pair, the mode pins at off, 2 ns. The unchanged cell held pu_on_b at 0 V and pd_on at 1.8 V at tt. With the fix both outputs sat at 0 V (odt) at tt, ss_cold and ff_hot.
+
+## Two dies in drive from power-up
+
+With the nor2 above a die never turns on both of its own leg sets, but its flip-flops still power up in any legal mode and keep it until clk800 runs, so both dies could start in drive and fight through their legs. tx_predrv now takes the die's reset, rst_n. An inverter makes rst, which is a third input of the nor2 that forms drive (xf19 in series at the supply end of the stack, 16 um because its gate is static, and xf20), and rst_n is a second input of the nand2 that forms odt_b (xg17 in series with xg11, 4 um so that odt_b still falls nearly as fast, and xg18). While rst_n is low the outputs are off. Each slave's keeper then holds the off state, so after the release the outputs stay off until a clock edge loads the pins. gt1 carries no new gate, which keeps the mode changes where they were.
+
+The tx_predrv testbench starts both slaves in the drive-with-odt pair as before, which reads as odt, then pulses rst_n low from 0.2 to 0.7 ns while clk800 is stopped low. tx_measure reads the outputs at the end of the pulse and halfway from the release to the first clock edge (predrv_reset_checks, predrv_reset_errors). With a 0.84 um xg18 the outputs turned off about 0.36 ns after rst_n fell at tt, most of it odt_b rising through that one pfet; at 2 um they do so within the pulse at ss_cold too. Figures of the cell as it now stands, `signoff sim` of the testbench at each corner (schematic):
+
+| Figure | tt | ss | ff | ss_cold | ff_hot | ss_rc_low | ff_rc_high | Budget |
+|---|---|---|---|---|---|---|---|---|
+| predrv_level_errors (of 78) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| predrv_reset_errors (of 2) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| predrv_delay_ps | 154.4 | 195.0 | 117.8 | 195.2 | 157.2 | 195.0 | 117.8 | 200 |
+| predrv_overlap_ps | 1.4 | 0 | 2.7 | 2.5 | 0 | 0 | 2.7 | 30 |
+| predrv_mode_delay_ps | 316.7 | 406.6 | 248.0 | 406.8 | 311.1 | 406.6 | 248.0 | none |
+| predrv_mode_delay_min_ps | 213.3 | 284.5 | 160.0 | 274.4 | 209.9 | 284.5 | 160.0 | above 0 |
+| predrv_mode_cut_ps | 56.1 | 93.6 | 71.7 | 90.5 | 62.4 | 93.6 | 71.7 | none |
+
+Against the cell without the reset (the table of the crossed corners design notes) the mode changes arrive 1 to 3 ps later, from the series pfet on the rise of drive, and predrv_delay_ps moved by 0.1 ps at most.
