@@ -63,6 +63,12 @@ rqn2_b qn2_b vterm 34
 * channel (L/R near 8 ns) start near their periodic state. Without it both levels drift for some 60 ns.
 ipreset dqs_a 0 pwl(0 {0.4*vdd/34} {start} {0.4*vdd/34} {start+50p} 0)
 
+* clk800q is low at the operating point, so the slaves of the mode flip-flops hold whatever the
+* solver lands on, which was drive on die B. They start in the modes that the first clock edge
+* loads, drive on die A and odt on die B.
+.ic v(xdqs_tx_a.xpredrv.ft1)=0 v(xdqs_tx_a.xpredrv.gt1)=0
+.ic v(xdqs_tx_b.xpredrv.ft1)={vdd} v(xdqs_tx_b.xpredrv.gt1)={vdd}
+
 xdqs_tx_b clk800q clk800qb mode_b0 mode_b1 rst_n pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5
 + pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5 en en en en en en en dqs_b vdd_tx_b vddq_b 0 tayra_dqs_tx
 
@@ -87,7 +93,9 @@ xclock_load clk_e clk_o vdd_load 0 tayra_clock_load
 set wr_singlescale
 set wr_vecnames
 save v(dqs_b)
-tran 5p 20n 0 50p
+* a 50 ps largest step left up to 1.2 mV and 3.3 ps of numerical change between the last two
+* periods at ss, a 40 ps step 0.02 mV and 0.1 ps
+tran 5p 20n 0 40p
 
 * last period, on a 5 ps grid, and its change from the one before
 linearize v(dqs_b)
