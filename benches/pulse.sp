@@ -106,6 +106,10 @@ xesd_sb dqs_b vddq 0 io_esd
 .nodeset v(xpre_vb.fs1)=0 v(xpre_vb.fm1)={vdd} v(xpre_vb.gs1)=0 v(xpre_vb.gm1)={vdd}
 .nodeset v(xpre_xb.fs1)=0 v(xpre_xb.fm1)={vdd} v(xpre_xb.gs1)=0 v(xpre_xb.gm1)={vdd}
 .nodeset v(xpre_sb.fs1)=0 v(xpre_sb.fm1)={vdd} v(xpre_sb.gs1)=0 v(xpre_sb.gm1)={vdd}
+* The two muxes output their d1 half while their clocks are low at the operating point, so their
+* d1 slaves hold the state; at ss one held a zero on the DQS line, whose table then rose by 0.8 V.
+* Both hold the one that their d1 inputs carry.
+.nodeset v(xmux_v.sc)=0 v(xmux_v.x1)={vdd} v(xmux_s.sc)=0 v(xmux_s.x1)={vdd}
 
 * wire estimates as in the slice, receiver inputs of both dies
 cdout_v dout_v 0 4f
@@ -228,6 +232,15 @@ setscale time
 let victim = {$victim_plot}.victim
 let crosstalk = {$crosstalk_plot}.crosstalk
 let strobe = {$strobe_plot}.strobe
+
+* every line must be back at its one level at the end of the table (within 3 mV at each corner
+* when the lines start at their one levels)
+let last = length(victim) - 1
+let unsettled = abs(victim[last]) + abs(crosstalk[last]) + abs(strobe[last])
+if unsettled > 0.01
+  echo "pulse: the lines end $&unsettled V away from their one levels, so a line did not start at its one level"
+  quit 1
+end
 wrdata pulse.dat victim crosstalk strobe
 
 * figures

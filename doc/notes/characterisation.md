@@ -75,6 +75,8 @@ The pulse deck's operating points rest on the mode flip-flops of tx_predrv, whic
 
 Once tx_predrv had its reset, the pulse deck at tt stopped with "measure near_80 out of interval". Its zero-level operating point (a copy of the deck with the operating point printed) had the flip-flops of the four pre-drivers on clk800 at mid-rail, ft1 and gt1 both at 0.83 V, so die B's termination was off and the far pad sat at 0 V. clk800 is high at the operating point, so those slaves are transparent and their masters hold the state, and the nodesets on the slave nodes alone no longer steered the solver. Nodesets on the master nodes of those four pre-drivers (fs1 and gs1 low, fm1 and gm1 high, the odt state that the slaves already had) give far_zero_v of 0.924943 V at tt, that of the earlier tt runs.
 
+A lane at ss on those nodesets then trained on a strobe table that rose by 0.8 V: in the transient's own operating point the DQS line's tx_latch_mux held a zero in its d1 slave, which it outputs while its clock is low, so the far pad started at its zero level and reached its one level only after the clocks ran. The lane still passed its rows (model against transistors 6.5 %), but the trained dqs_vref_code fell from 47 to 46 and the model's sampling offset moved by 0.09 UI. The deck now also sets nodesets on the d1 slaves of both muxes (the one that their d1 inputs carry), which gives the ss table of the earlier run within 1.6 mV, and it stops when any line ends the table more than 10 mV in all away from its one level; good tables end within 3 mV at every corner, and the broken one ended 0.82 V away and was refused (own runs of the deck in copies of the run folders, schematic).
+
 ## Duty strobe record not periodic at ss after the pre-driver reset
 
 With the reset in tx_predrv, the model bench at ss stopped in the duty testbench: "the far-pad strobe is not yet periodic (1.11393 mV, 3.34 ps from one period to the next)", against the script's 1 mV and 6 ps. The strobe deck's operating point had die B's mode flip-flops in drive, as it had with the cell before the reset, so the start was not the cause. The same deck on the cell before the reset gave 0.39 mV and 0.07 ps, but 1.16 mV and 1.69 ps once both dies were started in their intended modes by .ic, so at a 50 ps largest step the figure moved by a millivolt with any small change of the start. With the .ic start, ss gave 0.58 mV at 50 ps, 0.17 mV at 25 ps and 0.02 mV at 40 ps, and at 40 ps tt and ff gave 0.20 and 0.10 mV, 0.2 and 1.2 ps. The deck now starts die A in drive and die B in odt by .ic and takes a 40 ps largest step; the strobe run took 76 to 111 CPU s at the three corners, run four at a time, against 99 and 122 s at tt and ff before (own ngspice runs of the testbench's strobe decks from the model bench's run folders, schematic).
