@@ -61,3 +61,7 @@ The cases on the link model now use the tables that the model bench measured on 
 The logic bench's tables were measured again after rx_level's output pfets went from 3 to 4 um and zq_cal's input switches became low-threshold (`signoff sim signoff/tayra.toml model` at tt, ss and ff, schematic). On the new tt tables the late-transmitter case fails, and it fails the same way in every run. With die A released 1 us late, die A's window is 13 to 60, one code below the 14 to 61 of its normal run, so it is not inside it. The sweep of the normal case (768 bits a code) gives die A 14 to 60 at tt, so code 13 lies just outside the edge, where a check of 128 bits can pass by the noise of the link model. The shift is one code at both ends, so no idle code has joined the window, but the case requires the window inside that of the normal run and so reads it as a failure. The case is kept as it is and counted. On the tables of the cells before those changes every case passed.
 
 A copy of the testbench ran the normal and the 1 us late training on the same tt tables with noise seeds 1 to 6 and with the link model's noise off. With noise off, die A's window is 13 to 61 in the normal run and 13 to 60 in the late one. With noise, the normal run gives 14 to 61 for seeds 1 to 5 and 13 to 61 for seed 6, and the late run 13 to 60 for five seeds and 14 to 60 for one. Code 13 is therefore the noise-free edge, which the normal run of seed 1 loses to noise, and the late run only loses code 61 at the top, which the case allows. The case compares against one noisy normal run, so it fails whenever that run loses an edge code that the late run keeps. A form that judges the late window against the noise-free window of the same tables, or against the sweep with the normal case's two codes, would test what the case is for. It is left as it is until that form is chosen, and stays a listed miss.
+
+## Tables renewed after the pre-driver reset
+
+The measured tables were renewed from model bench runs at tt, ss and ff on the cells and decks of the pre-driver reset, with the pulse deck's mux nodesets and the duty strobe deck's 40 ps step (`signoff sim signoff/tayra.toml model`, schematic). The ss pulse table is now the one without the device-bypass error of its operating point (far_one_v 1.71 V where it was 1.70709 V), and the duty tables' trip offsets moved by 0.0002 to 0.0009 UI. On them the logic bench gave the same outcome as before: 0 failures in 22 cases and the late-transmitter case as its one listed miss, with the same windows.
