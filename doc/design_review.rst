@@ -59,7 +59,7 @@ First review
      - The model sampled at the far-pad strobe crossing, without the receiver path delays.
      - Hides R1
      - The model places its sampler from the measured pad-to-slicer delays.
-     - Built: the model bench measures the pad-to-slicer and pad-to-clock delays and the aperture at every corner, the model places its sampler from them, and the lane prints model_sample_offset_ui beside sample_offset_ui with eye_height_error_pct (row model_agreement). The lane's own sampling instant now includes the slicer aperture as the model's does, and the two differ by 0.020, -0.044 and 0.014 UI at tt, ss and ff (sample_offset_error_ui, own lane runs). The ss difference is open (signoff/pending).
+     - Built: the model bench measures the pad-to-slicer and pad-to-clock delays and the aperture at every corner, the model places its sampler from them, and the lane prints model_sample_offset_ui beside sample_offset_ui with eye_height_error_pct (row model_agreement). The lane's own sampling instant now includes the slicer aperture as the model's does. In the sign-off run of revision c546208 the two differ by 0.018, -0.021 and 0.008 UI at tt, ss and ff (sample_offset_error_ui). In that of revision ecd61c5 the ss difference was -0.044 UI, on a pulse table whose strobe the operating point's device bypass had moved by up to 43 mV (characterisation notes). The model notes split an earlier ss difference into two terms of about 11 ps each, the path deck's pad ramps and the pulse deck's lone launch latch; the present one was not split again.
 
 Second review
 -------------

@@ -14,31 +14,31 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of revision ecd61c5, with the locked limits beside it and an empty HOME, which took 55 minutes of wall time (14:30 to 15:25 on the 8-core machine, signoff with three jobs) against the 30 minutes aimed for. Its spec group ended OPEN with 36 of 43 items met, and the 7 others (the flow and the IBIS view) are on the pending list. Its faults group caught logic_ones_over_128 (logic_failures) and vref_taps_crossed (vref_monotonic), but not leg_finger_code_bit: that slip moved pu_impedance to 27.4 ohm at tt, while at ss the model bench stopped without a figure, so the run's last line was SIGNOFF FAIL. That fault now stands on the pending list with its reason.
+Figures from the sign-off run of `.ci/run` on a clean clone of revision c546208, with the locked limits beside it and an empty HOME, which took 61 minutes of wall time (19:28 to 20:29 on the 8-core machine, signoff with three jobs) against the 30 minutes aimed for. Its spec group ended OPEN with 36 of 43 items met, and the 7 others (the flow and the IBIS view) are on the pending list. Its faults group caught all three planted faults: leg_finger_code_bit (pu_impedance 27.4 ohm at tt), logic_ones_over_128 (7 logic failures) and vref_taps_crossed (vref_monotonic, -10.7 mV at ff). The run's last line was SIGNOFF OPEN, which is not a sign-off.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | 0 errors in 256 bits | lane, sign-off run, tt, schematic |
 | PRBS7 errors at every corner | 0 in at least 254 bits | 0 in 256 bits at tt, ss and ff | lane, sign-off run, schematic |
-| Far-pad eye height at ss | at least 300 mV | 462 mV (508 mV at tt, 548 mV at ff) | lane, sign-off run, schematic, front end not yet extracted |
+| Far-pad eye height at ss | at least 300 mV | 464 mV (507 mV at tt, 548 mV at ff) | lane, sign-off run, schematic, front end not yet extracted |
 | Far-pad eye width at ss | at least 0.5 UI (stretch 0.6 UI) | 0.77 UI (0.83 UI at tt, 0.89 UI at ff) | lane, sign-off run, schematic |
 | Energy at tt | at most 40 pJ/bit | 19.9 pJ/bit (driver, termination, receiver, an eighth of the strobe path with rx_duty) | lane, sign-off run, tt, schematic |
 | Pull-up and pull-down impedance at 0.5 VDDQ on the codes the logic found | 30.6 to 37.4 ohm | 34.10 and 34.54 ohm at tt (codes 28, 25), 34.02 and 34.17 at ss (44, 54), 33.86 and 34.05 at ff (15, 12) | model bench, sign-off run: transistor driver at the codes the logic found on the model |
 | Training time from reset | at most 40 us | 36.55 us at every corner (fixed schedule) | model bench on each corner's tables, sign-off run |
 | Open RZQ flag and its time | flag set, within 40 us | flag at 6.42 us at every corner | model bench, sign-off run |
-| Model eye height against transistors | within 20 % | 4.3 % at tt, 10.2 % at ss, 2.6 % at ff | lane against the model on the same 256 bits, sign-off run |
-| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 216, 163 and 240 mV at tt, ss and ff (estimate, with 2 ps rms clock jitter, 6 mV slicer offset sigma and the pre-amplifier's noise) | model bench, sign-off run |
+| Model eye height against transistors | within 20 % | 4.5 % at tt, 6.3 % at ss, 2.6 % at ff | lane against the model on the same 256 bits, sign-off run |
+| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 215, 196 and 239 mV at tt, ss and ff (estimate, with 2 ps rms clock jitter, 6 mV slicer offset sigma and the pre-amplifier's noise) | model bench, sign-off run |
 | Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % at tt, ss and ff | vref, sign-off run, schematic |
 | Vref step, largest and smallest | at most 12 mV, at least 1 mV | 10.68 mV at ff, 9.66 mV at ss; 10.35 and 9.96 mV over 20 mismatch samples at tt | vref, sign-off run, schematic |
 | Resolve of +-40 mV at the pad | at most 250 ps | 144, 200 and 108 ps at tt, ss and ff; 198 to 214 ps over 30 mismatch samples at ss, no wrong decision | resolve, sign-off run, schematic |
 | Trace loss, far-end crosstalk, pulse against inverse FFT at 800 MHz | 4.0 to 4.4 dB, -20.0 to -19.0 dB, at most 3 % | 4.198 dB, -19.53 dB, 0.0075 % | channel, sign-off run, channel model |
 | Logic bench failures and cases, unknown outputs after reset | 0, at least 6, 0 | 0 failures in 22 cases, with one listed miss (the late-transmitter case, signoff/pending); 0 unknown outputs | logic bench, sign-off run (Verilator testbench around the model on the tables the model bench measured at tt, ss and ff, stand-in tables for the four ladder-end cases, Icarus reset test) |
-| Strobe duty error on the trained dqs_vref_code (plan) | at most 0.05 UI | 0.006, 0.024 and 0.029 UI at tt, ss and ff (codes 40, 47 and 34) | lane, sign-off run, schematic |
-| Sampling margin to the nearer eye edge (plan) | at least 0.1 UI | 0.31, 0.28 and 0.30 UI at tt, ss and ff; the model's sampling offset differs from the lane's by 0.020, -0.044 and 0.014 UI (signoff/pending at ss) | lane and model, sign-off run |
-| Lane cost (plan) | at most 5 CPU s a compared bit | 4.67, 4.18 and 5.17 CPU s a bit at tt, ss and ff for the lane's ngspice run, 3.4 GB, one segment a corner, ff over budget (signoff/pending); the model stage adds 520 to 670 CPU s a corner | lane, sign-off run |
-| Model speed | | about 0.96 million simulated bits a CPU second over eight DQ and both dies | `make model-speed` on the tt tables of the sign-off run, while the machine ran the run's faults group |
+| Strobe duty error on the trained dqs_vref_code (plan) | at most 0.05 UI | 0.006, 0.033 and 0.028 UI at tt, ss and ff (codes 40, 46 and 34) | lane, sign-off run, schematic |
+| Sampling margin to the nearer eye edge (plan) | at least 0.1 UI | 0.31, 0.28 and 0.30 UI at tt, ss and ff; the model's sampling offset differs from the lane's by 0.018, -0.021 and 0.008 UI | lane and model, sign-off run |
+| Lane cost (plan) | at most 5 CPU s a compared bit | 5.15, 4.70 and 5.68 CPU s a bit at tt, ss and ff for the lane's ngspice run, 3.4 GB, one segment a corner, tt and ff over budget (signoff/pending); the model stage adds 538 to 694 CPU s a corner | lane, sign-off run |
+| Model speed | | about 0.98 million simulated bits a CPU second over eight DQ and both dies (three runs: 0.981, 0.988 and 0.984 million) | `make model-speed` on the tt tables of the sign-off run, on an otherwise idle machine after it |
 
-Every figure above comes from the run named beside it. "Sign-off run" is the one `signoff run -j 3 signoff/tayra.toml` of `.ci/run` on a clean clone of revision ecd61c5 (its table is build/signoff/tayra/spec/table.md). The commits after it change only the pending list, the README and the design notes. "Schematic" means the hand-written transistor netlists of spice/ with estimated wire loads, simulated in ngspice 45 on the kit's models, and "model" the link model of model/ around the Verilated logic of rtl/, on tables that the model bench measured on those schematics at the same corner. Nothing is extracted from a layout yet, and the flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending) with every other open item.
+Every figure above comes from the run named beside it. "Sign-off run" is the one `signoff run -j 3 signoff/tayra.toml` of `.ci/run` on a clean clone of revision c546208 (its table is build/signoff/tayra/spec/table.md). The commits after it change only the pending list, the README and the design notes. "Schematic" means the hand-written transistor netlists of spice/ with estimated wire loads, simulated in ngspice 45 on the kit's models, and "model" the link model of model/ around the Verilated logic of rtl/, on tables that the model bench measured on those schematics at the same corner. Nothing is extracted from a layout yet, and the flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending) with every other open item.
 
 ## Set-up and use
 

@@ -172,3 +172,7 @@ ff stays open at 5.27 CPU s a bit after the attempts in the table: reltol 3e-3, 
 ## False operating point with device bypass
 
 In the first sign-off run on the trained codes the strobe duty error at ff was 0.19 UI and the sampling margin -0.055 UI, while tt and ss were within budget. A 30 ns copy of the lane deck at ff showed why: with device bypass the operating point ended on a false solution, with the inverters of both ladder decoders near mid-rail, about 160 mA in each ladder supply and both references near 0.97 V instead of 1.507 V (strobe) and 1.431 V (DQ). The references then charged through the first 100 ns of the record, and the slicer clocks drifted by up to 0.38 UI with them. An operating point of the same deck without bypass was correct, and so was one with bypass found by source stepping (gminsteps = 0), in 32 CPU s at ff. A nodeset or initial condition on the decoder nodes and references did not change the false solution, and an operating point computed before the transient is not reused by it. At tt source stepping fails and ngspice falls back to its transient ramp, which also gives the correct references, and at ss Newton converges directly. The lane deck now finds its operating point by source stepping, and lanemeas fails a run whose references move by more than 10 mV over the record (own operating point runs at tt, ss and ff, schematic).
+
+## Lane cost in two sign-off runs
+
+The sign-off run of revision c546208 gave 5.15, 4.70 and 5.68 CPU s a compared bit at tt, ss and ff, against 4.67, 4.18 and 5.17 in that of revision ecd61c5. Between them the lane deck gained only the reset input of the four pre-drivers, held released, and the trained codes were the same except dqs_vref_code at ss (46 in place of 47). Both runs ran the three corners side by side with the model stages of the other corners, and the cause of the 10 % difference was not looked into, so the cost figure carries at least that spread from run to run.
