@@ -49,7 +49,7 @@ First review
      - A fixed strobe threshold near 74.4 % gives 0.096 UI of duty error when the far-pad mid level moves to 0.73 or 0.78 VDDQ.
      - Degrades margin
      - The strobe's rx_vref has a code port. It holds 75.5 % during training and takes the trained DQ code after it.
-     - Built: the strobe's ladder is rx_vref_dqs on its own trained code (see L1), and the lane prints strobe_duty_error_ui and duty_hi on the trained code at every corner (0.006, 0.024 and 0.029 UI at tt, ss and ff in own lane runs of `signoff sim` on the present deck, schematic).
+     - Built: the strobe's ladder is rx_vref_dqs on its own trained code (see L1), and the lane prints strobe_duty_error_ui and duty_hi on the trained code at every corner (0.006, 0.033 and 0.028 UI at tt, ss and ff on codes 40, 46 and 34 in the sign-off run of revision c546208, schematic).
    * - R8
      - Mode bits from 100 MHz flip-flops spread 540 ps over corners, so a turnaround can add or cut a strobe edge.
      - Degrades margin at every turnaround
@@ -122,7 +122,7 @@ The first transistor lane was read as a designer reads it, which gave L1 to L3. 
      - The lane cost 13.5 to 17.5 CPU seconds a compared bit in the sign-off run, with 25,000 equations and 3.4 GB a segment, so CI could not stay near its aim once the model and the mismatch runs were added.
      - Blocks CI
      - Profile first, then cut what dominates, never a block, load or device.
-     - Built: the profile in the lane notes (load 51 %, factorisation and solve 44 %, 40 % of the time points forced by bench-source breakpoints), and a committed lane deck with KLU, device bypass, reltol 2e-3 and smooth bench clocks, one segment a corner. The lane prints cpu_s_per_bit at every corner. With reltol 3e-3, vntol 1e-4, a 22 ps largest step and smooth data and neighbour sources it took 4.63, 4.23 and 4.92 CPU seconds a bit at tt, ss and ff in own runs of the three corners side by side, within the budget of 5.
+     - Built: the profile in the lane notes (load 51 %, factorisation and solve 44 %, 40 % of the time points forced by bench-source breakpoints), and a committed lane deck with KLU, device bypass, reltol 2e-3 and smooth bench clocks, one segment a corner. The lane prints cpu_s_per_bit at every corner. With reltol 3e-3, vntol 1e-4, a 22 ps largest step and smooth data and neighbour sources it took 4.63, 4.23 and 4.92 CPU seconds a bit at tt, ss and ff in own runs of the three corners side by side, within the budget of 5, but 4.67, 4.18 and 5.17 in the sign-off run of revision ecd61c5 and 5.15, 4.70 and 5.68 in that of revision c546208, above it at ff and at tt and ff (signoff/pending, lane_cost).
    * - L3
      - The resolve bench took about 3 CPU minutes a sample and stood outside the sign-off configuration, so resolve, resolve_mm and resolve_decisions_mm were not judged in CI.
      - Blocks the resolve rows
