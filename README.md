@@ -14,7 +14,7 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of revision c546208, with the locked limits beside it and an empty HOME, which took 61 minutes of wall time (19:28 to 20:29 on the 8-core machine, signoff with three jobs) against the 30 minutes aimed for. Its spec group ended OPEN with 36 of 43 items met, and the 7 others (the flow and the IBIS view) are on the pending list. Its faults group caught all three planted faults: leg_finger_code_bit (pu_impedance 27.4 ohm at tt), logic_ones_over_128 (7 logic failures) and vref_taps_crossed (vref_monotonic, -10.7 mV at ff). The run's last line was SIGNOFF OPEN, which is not a sign-off.
+Figures from the sign-off run of `.ci/run` on a clean clone of revision c546208, with the locked limits beside it and an empty HOME, which took 61 minutes of wall time (19:28 to 20:29 on the 8-core machine, signoff with three jobs) against the 30 minutes aimed for. Its spec group ended OPEN with 36 of 43 items met, and the 7 others (the flow and the IBIS view) are on the pending list. Its faults group caught all three planted faults: leg_finger_code_bit (pu_impedance 27.4 ohm at tt), logic_ones_over_128 (7 logic failures) and vref_taps_crossed (vref_monotonic, -10.7 mV at ff). The run's last line was SIGNOFF OPEN, which is not a sign-off. A second `.ci/run` on a clean clone of revision fd33ace, whose commits after c546208 change only the README, the pending list and the design notes, gave the same value for every row and the same three catches in 59 minutes (20:37 to 21:36), with a lane cost of 4.91, 4.52 and 5.30 CPU s a bit.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|

@@ -175,4 +175,4 @@ In the first sign-off run on the trained codes the strobe duty error at ff was 0
 
 ## Lane cost in two sign-off runs
 
-The sign-off run of revision c546208 gave 5.15, 4.70 and 5.68 CPU s a compared bit at tt, ss and ff, against 4.67, 4.18 and 5.17 in that of revision ecd61c5. Between them the lane deck gained only the reset input of the four pre-drivers, held released, and the trained codes were the same except dqs_vref_code at ss (46 in place of 47). Both runs ran the three corners side by side with the model stages of the other corners, and the cause of the 10 % difference was not looked into, so the cost figure carries at least that spread from run to run.
+The sign-off run of revision c546208 gave 5.15, 4.70 and 5.68 CPU s a compared bit at tt, ss and ff, against 4.67, 4.18 and 5.17 in that of revision ecd61c5. Between them the lane deck gained only the reset input of the four pre-drivers, held released, and the trained codes were the same except dqs_vref_code at ss (46 in place of 47). Both runs ran the three corners side by side with the model stages of the other corners, and the cause of the 10 % difference was not looked into, so the cost figure carries at least that spread from run to run. A third run, of revision fd33ace with the same decks, gave 4.91, 4.52 and 5.30.
