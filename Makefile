@@ -12,7 +12,7 @@ PLOT_PACKAGE := python3-matplotlib
 tool_sources = $(wildcard tools/$(1)/*.cpp)
 tool_library = $(filter-out tools/$(1)/main.cpp,$(call tool_sources,$(1)))
 
-.PHONY: all tools unit test lane channel plots crossed bias clean
+.PHONY: all tools unit test lane channel plots crossed bias clean layout layout_plot
 all: tools model
 
 include model/model.mk tb/logic.mk
@@ -36,7 +36,8 @@ $(foreach unit,$(UNITS),$(eval $(call unit_rule,$(unit))))
 unit: tools $(addprefix $(BUILD)/test/,$(UNITS))
 	@status=0; for unit in $(UNITS); do echo "== $$unit"; $(BUILD)/test/$$unit || status=1; done; exit $$status
 
-test: unit model-test model-program-test
+test: unit model-test model-program-test layout
+	signoff run -j 3 signoff/rx_frontend.toml
 	signoff run -j 3 signoff/tayra.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -45,13 +46,30 @@ test: unit model-test model-program-test
 # ends, so the log's progress lines are followed while the lane runs, without its figures
 LANE_LOG := $(BUILD)/signoff/tayra.sim.lane/spec/lane/tt/command.log
 
-lane: tools model
+lane: tools model layout
 	@rm -f $(LANE_LOG)
 	@echo "signoff sim signoff/tayra.toml lane --corner tt"
 	@signoff sim signoff/tayra.toml lane --corner tt & sim=$$!; \
 	trap 'kill $$sim 2>/dev/null' INT TERM; \
 	tail -n +1 -F --pid=$$sim $(LANE_LOG) 2>/dev/null | grep --line-buffered -v '^[A-Za-z_][A-Za-z0-9_]* = '; \
 	wait $$sim
+
+# the drawn receivers, from the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/rx_frontend.gds $(BUILD)/gds/rx_strobe.gds
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/receiver.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > $(BUILD)/gds/$*.log 2>&1 || \
+		{ tail -20 $(BUILD)/gds/$*.log >&2; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/gds/$*.log >&2; echo "layout: magic wrote no $@" >&2; exit 1; }
+
+# PYTHON_EXE names the machine's python with the klayout module
+layout_plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "layout_plot: set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/rx_frontend.gds doc/plots/layout.png 420
 
 channel: $(BUILD)/bin/changen
 	$(BUILD)/bin/changen --output channel/chan_pkg.spice

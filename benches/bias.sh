@@ -8,6 +8,13 @@ out=build/bias
 rm -rf "$out"
 mkdir -p "$out"
 
+# the threshold deck names its input pairs' devices through markers, filled here from the schematics
+spice_bench=bias
+spice_root=$PWD
+source benches/ngspice.sh
+source benches/threshold_deck.sh
+cat spice/rx_preamp.spice spice/rx_level.spice spice/rx_frontend.spice >"$out/schematic.spice"
+
 for scale in 0.8 1.2; do
     current=$(awk -v s="$scale" 'BEGIN { printf "%gu", 50 * s }')
     for deck in resolve threshold skew; do
@@ -15,6 +22,7 @@ for scale in 0.8 1.2; do
         [ "$(grep -c "^ibias vdd ibias $current$" "$out/${deck}_$scale.sp")" = 1 ] ||
             { echo "bias: benches/$deck.sp no longer has its 50 uA bias line" >&2; exit 1; }
     done
+    threshold_fill "$out/threshold_$scale.sp" "$out/schematic.spice"
 
     # the resolve and threshold rows judge these runs as they judge the sign-off ones
     cat >"$out/bias_$scale.toml" <<EOF

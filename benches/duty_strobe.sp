@@ -95,7 +95,7 @@ set wr_vecnames
 save v(dqs_b)
 * a 50 ps largest step left up to 1.2 mV and 3.3 ps of numerical change between the last two
 * periods at ss, a 40 ps step 0.02 mV and 0.1 ps
-tran 5p 20n 0 40p
+tran 5p 28n 0 40p
 
 * last period, on a 5 ps grid, and its change from the one before
 linearize v(dqs_b)

@@ -6,6 +6,7 @@ set -euo pipefail
 spice_bench=model
 spice_root=$PWD
 source "$spice_root/benches/ngspice.sh"
+source "$spice_root/benches/threshold_deck.sh"
 source "$spice_root/benches/steps.sh"
 
 run=${1:-${SIGNOFF_DIR:?}}
@@ -78,7 +79,7 @@ slicer() {
 }
 
 threshold() {
-    spice_deck "$work/threshold" benches/threshold.sp
+    threshold_deck "$work/threshold"
     spice_run "$work/threshold"
 }
 

@@ -28,10 +28,10 @@ vcode5 code5 0 {vdd}
 
 * Far pads behind the terminated line (34 ohm at each end in parallel), with the 200 fF pad and
 * io_esd, swinging between VDDQ and 0.51 VDDQ with 120 ps edges. The strobe pulse repeats every
-* 2.1 ns trial, and the control section times the DQ steps of each trial through the unit shape.
+* 2.6 ns trial, and the control section times the DQ steps of each trial through the unit shape.
 vshape shape 0 pwl(0 0 3n 0)
 bdq source_dq 0 v = {0.51*vdd} + {0.49*vdd} * v(shape)
-vdqs source_dqs 0 pwl(0 {0.51*vdd} 0.44n {0.51*vdd} 0.56n {vdd} 1.065n {vdd} 1.185n {0.51*vdd} 2.1n {0.51*vdd}) r=0
+vdqs source_dqs 0 pwl(0 {0.51*vdd} 0.44n {0.51*vdd} 0.56n {vdd} 1.065n {vdd} 1.185n {0.51*vdd} 2.6n {0.51*vdd}) r=0
 rdq source_dq dq_pad 17
 rdqs source_dqs dqs_pad 17
 cpad_dq dq_pad vss 200f
@@ -47,41 +47,42 @@ cq_o q_o vss 10f
 
 * The direct Newton solve of the operating point converges from these levels at every corner,
 * where it otherwise fell back to dynamic gmin stepping (about 500 iterations at tt and 1,100 at ff).
+* The receivers' inner nets carry their extracted names (xlevel_cmpa for xlevel.cmpa).
 .nodeset v(clk_e)=0 v(clk_o)={vdd} v(ibias_rx)={0.42 * vdd} v(ibias_st)={0.42 * vdd} v(q_e)={vdd}
 + v(q_o)=0 v(vref_dq)={0.75 * vdd} v(vref_dqs)={0.80 * vdd}
 .nodeset v(xdq.xfe.data_n)={vdd} v(xdq.xfe.data_p)=0 v(xdq.xfe.delayed_n)={vdd} v(xdq.xfe.delayed_p)=0
 + v(xdq.xfe.level_n)={vdd} v(xdq.xfe.level_p)=0 v(xdq.xfe.preamp_n)={vdd}
 + v(xdq.xfe.preamp_p)={0.75 * vdd} v(xdq.xfe.q_e_b)=0 v(xdq.xfe.q_o_b)={vdd}
 + v(xdq.xfe.slice_e_n)={vdd} v(xdq.xfe.slice_e_p)={vdd} v(xdq.xfe.slice_o_n)={vdd}
-+ v(xdq.xfe.slice_o_p)=0 v(xdq.xfe.xbuffer_n.mid)=0 v(xdq.xfe.xbuffer_p.mid)={vdd}
-+ v(xdq.xfe.xdelay_n.mid)=0 v(xdq.xfe.xdelay_p.mid)={vdd} v(xdq.xfe.xlatch_e.nq)={0.82 * vdd}
-+ v(xdq.xfe.xlatch_e.nqb)=0 v(xdq.xfe.xlatch_o.nq)=0 v(xdq.xfe.xlatch_o.nqb)=0
-+ v(xdq.xfe.xlevel.cmpa)={vdd} v(xdq.xfe.xlevel.cmpb)={0.27 * vdd} v(xdq.xfe.xlevel.gaina)=0
-+ v(xdq.xfe.xlevel.gainb)={vdd} v(xdq.xfe.xlevel.mira)={0.47 * vdd}
-+ v(xdq.xfe.xlevel.mirb)={0.54 * vdd} v(xdq.xfe.xlevel.sinka)={0.56 * vdd}
-+ v(xdq.xfe.xlevel.sinkb)={0.49 * vdd} v(xdq.xfe.xlevel.taila)={0.38 * vdd}
-+ v(xdq.xfe.xlevel.tailb)={0.25 * vdd} v(xdq.xfe.xpreamp.mid_n)={vdd}
-+ v(xdq.xfe.xpreamp.mid_p)={0.76 * vdd} v(xdq.xfe.xpreamp.tail1)={0.30 * vdd}
-+ v(xdq.xfe.xpreamp.tail2)={0.44 * vdd} v(xdq.xfe.xslicer_e.dn)={vdd}
-+ v(xdq.xfe.xslicer_e.dp)={vdd} v(xdq.xfe.xslicer_e.tail)={0.80 * vdd}
-+ v(xdq.xfe.xslicer_o.dn)={0.89 * vdd} v(xdq.xfe.xslicer_o.dp)=0 v(xdq.xfe.xslicer_o.tail)=0
++ v(xdq.xfe.slice_o_p)=0 v(xdq.xfe.xbuffer_n_mid)=0 v(xdq.xfe.xbuffer_p_mid)={vdd}
++ v(xdq.xfe.xdelay_n_mid)=0 v(xdq.xfe.xdelay_p_mid)={vdd} v(xdq.xfe.xlatch_e_nq)={0.82 * vdd}
++ v(xdq.xfe.xlatch_e_nqb)=0 v(xdq.xfe.xlatch_o_nq)=0 v(xdq.xfe.xlatch_o_nqb)=0
++ v(xdq.xfe.xlevel_cmpa)={vdd} v(xdq.xfe.xlevel_cmpb)={0.27 * vdd} v(xdq.xfe.xlevel_gaina)=0
++ v(xdq.xfe.xlevel_gainb)={vdd} v(xdq.xfe.xlevel_mira)={0.47 * vdd}
++ v(xdq.xfe.xlevel_mirb)={0.54 * vdd} v(xdq.xfe.xlevel_sinka)={0.56 * vdd}
++ v(xdq.xfe.xlevel_sinkb)={0.49 * vdd} v(xdq.xfe.xlevel_taila)={0.38 * vdd}
++ v(xdq.xfe.xlevel_tailb)={0.25 * vdd} v(xdq.xfe.xpreamp_mid_n)={vdd}
++ v(xdq.xfe.xpreamp_mid_p)={0.76 * vdd} v(xdq.xfe.xpreamp_tail1)={0.30 * vdd}
++ v(xdq.xfe.xpreamp_tail2)={0.44 * vdd} v(xdq.xfe.xslicer_e_dn)={vdd}
++ v(xdq.xfe.xslicer_e_dp)={vdd} v(xdq.xfe.xslicer_e_tail)={0.80 * vdd}
++ v(xdq.xfe.xslicer_o_dn)={0.89 * vdd} v(xdq.xfe.xslicer_o_dp)=0 v(xdq.xfe.xslicer_o_tail)=0
 .nodeset v(xdqs.xstrobe.level_n)={vdd} v(xdqs.xstrobe.level_p)=0 v(xdqs.xstrobe.preamp_n)={vdd}
-+ v(xdqs.xstrobe.preamp_p)={0.75 * vdd} v(xdqs.xstrobe.xbuffer_e.mid)={vdd}
-+ v(xdqs.xstrobe.xbuffer_o.mid)=0 v(xdqs.xstrobe.xlevel.cmpa)={vdd}
-+ v(xdqs.xstrobe.xlevel.cmpb)={0.27 * vdd} v(xdqs.xstrobe.xlevel.gaina)=0
-+ v(xdqs.xstrobe.xlevel.gainb)={vdd} v(xdqs.xstrobe.xlevel.mira)={0.47 * vdd}
-+ v(xdqs.xstrobe.xlevel.mirb)={0.54 * vdd} v(xdqs.xstrobe.xlevel.sinka)={0.56 * vdd}
-+ v(xdqs.xstrobe.xlevel.sinkb)={0.49 * vdd} v(xdqs.xstrobe.xlevel.taila)={0.38 * vdd}
-+ v(xdqs.xstrobe.xlevel.tailb)={0.25 * vdd} v(xdqs.xstrobe.xpreamp.mid_n)={vdd}
-+ v(xdqs.xstrobe.xpreamp.mid_p)={0.75 * vdd} v(xdqs.xstrobe.xpreamp.tail1)={0.34 * vdd}
-+ v(xdqs.xstrobe.xpreamp.tail2)={0.44 * vdd}
++ v(xdqs.xstrobe.preamp_p)={0.75 * vdd} v(xdqs.xstrobe.xbuffer_e_mid)={vdd}
++ v(xdqs.xstrobe.xbuffer_o_mid)=0 v(xdqs.xstrobe.xlevel_cmpa)={vdd}
++ v(xdqs.xstrobe.xlevel_cmpb)={0.27 * vdd} v(xdqs.xstrobe.xlevel_gaina)=0
++ v(xdqs.xstrobe.xlevel_gainb)={vdd} v(xdqs.xstrobe.xlevel_mira)={0.47 * vdd}
++ v(xdqs.xstrobe.xlevel_mirb)={0.54 * vdd} v(xdqs.xstrobe.xlevel_sinka)={0.56 * vdd}
++ v(xdqs.xstrobe.xlevel_sinkb)={0.49 * vdd} v(xdqs.xstrobe.xlevel_taila)={0.38 * vdd}
++ v(xdqs.xstrobe.xlevel_tailb)={0.25 * vdd} v(xdqs.xstrobe.xpreamp_mid_n)={vdd}
++ v(xdqs.xstrobe.xpreamp_mid_p)={0.75 * vdd} v(xdqs.xstrobe.xpreamp_tail1)={0.34 * vdd}
++ v(xdqs.xstrobe.xpreamp_tail2)={0.44 * vdd}
 
 .option klu
 
 .control
 let supply = 0
 let half = 0
-let trial = 2.1n
+let trial = 2.6n
 let low_rise = 0.30n
 let high_rise = 0.60n
 let low_fall = 0.93n
@@ -98,7 +99,7 @@ let start = 0
 let trials = 5
 let stop_time = trials * trial
 
-* Each trial sends one DQS pulse (clk_e rises near 0.92 ns, clk_o near 1.55 ns into the trial) and
+* Each trial sends one DQS pulse (clk_e rises near 1.17 ns, clk_o near 1.84 ns into the trial at tt) and
 * one DQ pulse, whose rising step is judged by slicer_e and falling step by slicer_o. The skew is
 * the data crossing at the slicer inputs less the clock crossing, and the aperture is the skew at
 * which the decision flips, found by bisection on the two step times at once. The two slicers are

@@ -25,8 +25,7 @@ xreference select0 select0_b select36 select36_b select63 select63_b vddq vss vr
 * The pad starts above the reference. Gmin stepping raises vref from zero, and an operating point in which vref
 * has to pass a pad held below it fails at ff and falls back to ngspice's transient op.
 * Each level spans one rising edge of each clock, so every decision after the first differs from the one before.
-* The steps lead the clocks by 36 ps more than before rx_level gained its push-pull stage, which added that much
-* to the pad-to-slicer delay at ss, so the data still crosses at the slicers as far ahead of clk_e as it did.
+* The control section moves the first step to the front end's own delay.
 vpadbase padbase 0 {vdd}
 vpadstep source_pad padbase pulse(40m -40m 1.127n 50p 50p 1.2n 2.5n)
 rpad source_pad pad 34
@@ -49,35 +48,58 @@ xinverter_en inverted_e drive_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.
 xinverter_ep inverted_e drive_e vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinverter_on inverted_o drive_o vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinverter_op inverted_o drive_o vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbuffer_e inverted_e vdd vss clk_e rx_clkbuf
-xbuffer_o inverted_o vdd vss clk_o rx_clkbuf
+
+* The strobe's clock buffers and the other slices' clock gates are drawn here from kit devices with
+* rx_clkbuf's and rx_clkload's sizes, so that the front end is the deck's only cell and its drawn
+* netlist is what the resolve rows judge.
+xbuffer_e1n middle_e inverted_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_e1p middle_e inverted_e vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbuffer_e2n clk_e middle_e vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbuffer_e2p clk_e middle_e vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbuffer_o1n middle_o inverted_o vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_o1p middle_o inverted_o vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbuffer_o2n clk_o middle_o vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbuffer_o2p clk_o middle_o vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * the other seven slices and the clock wire
 cwire_e clk_e vss 150f
 cwire_o clk_o vss 150f
-xload_e1 clk_e vdd vss rx_clkload
-xload_e2 clk_e vdd vss rx_clkload
-xload_e3 clk_e vdd vss rx_clkload
-xload_e4 clk_e vdd vss rx_clkload
-xload_e5 clk_e vdd vss rx_clkload
-xload_e6 clk_e vdd vss rx_clkload
-xload_e7 clk_e vdd vss rx_clkload
-xload_o1 clk_o vdd vss rx_clkload
-xload_o2 clk_o vdd vss rx_clkload
-xload_o3 clk_o vdd vss rx_clkload
-xload_o4 clk_o vdd vss rx_clkload
-xload_o5 clk_o vdd vss rx_clkload
-xload_o6 clk_o vdd vss rx_clkload
-xload_o7 clk_o vdd vss rx_clkload
+xload_en vss clk_e vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=7 m=7
+xload_ep vdd clk_e vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=28 m=28
+xload_on vss clk_o vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=7 m=7
+xload_op vdd clk_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=28 m=28
 
 * trtol=1 lets the truncation error set the step at the edges, and the 50 ps cap covers the quiet spans
 .option klu trtol=1
 
 .control
-save v(vdd) v(vref) v(pad) v(clk_e) v(clk_o) v(q_e) v(q_o)
+save v(vdd) v(vref) v(pad) v(clk_e) v(clk_o) v(q_e) v(q_o) v(xfrontend.data_p) v(xfrontend.data_n)
 set supplyv = 0
 set worst = 0
 set wrong = 0
+
+* The pad's first step is placed so that the data pair crosses 250 ps ahead of clk_e's second rising
+* edge, as the strobe places it in the link, because the pad-to-slicer delay differs by several
+* hundred picoseconds between the corners. A short transient at code 0 measures that delay first. The
+* level then holds for 1 ns after the crossing, past clk_o's edge and its 300 ps window.
+op
+let supply = v(vdd)
+set supplyv = "$&supply"
+let reference = v(vref)
+alter vpadbase dc = $&reference
+tran 1p 2.6n 0 50p
+let half = $supplyv / 2
+let data = v(xfrontend.data_p) - v(xfrontend.data_n)
+meas tran data_first when data = 0 cross=1 from=1.127n
+meas tran clock_second when v(clk_e) = $&half rise=2
+let step_at = clock_second - 250p - (data_first - 1.127n)
+if step_at < 0.2n
+  echo "error: the pad-to-slicer delay leaves no room for the first step"
+  quit 1
+end
+alter @vpadstep[pulse] = [ 40m -40m $&step_at 50p 50p 1.2n 2.5n ]
+alter vpadbase dc = $supplyv
+destroy all
 
 foreach code 0 36 63
   if $code = 36

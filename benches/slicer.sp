@@ -19,7 +19,7 @@ xvref code0 code1 code2 code3 code4 code5 vddq vss vref rx_vref
 cvref vref vss 5f
 
 * Pad at the reference plus or minus the overdrive, behind the terminated line (34 ohm at each
-* end in parallel). The level changes 700 ps before each clk_e edge and its sign alternates, so
+* end in parallel). The level changes ahead of each clk_e edge and its sign alternates, so
 * every decision that resolves toggles q_e. Overdrives run from 100 mV down, because a missed step
 * leaves q_e where the next, opposite step expects to find it, and every later step then reads as
 * missed too.
@@ -68,6 +68,7 @@ xload_o7 clk_o vdd vss rx_clkload
 * Both operating points start from these levels, at which the direct Newton solve converges at
 * every corner. Source stepping stays as the fallback, because at ff dynamic gmin stepping failed
 * and true gmin stepping then took about 2,500 iterations for each of them.
+* The front end's inner nets carry their extracted names (xlevel_cmpa for xlevel.cmpa).
 .nodeset v(clk_e)=0 v(clk_o)=0 v(drive_e)={vdd} v(drive_o)={vdd} v(ibias)={0.42 * vdd} v(inverted_e)=0
 + v(inverted_o)=0 v(q_e)=0 v(q_o)=0 v(vref)={0.75 * vdd} v(xbuffer_e.mid)={vdd}
 + v(xbuffer_o.mid)={vdd} v(xfrontend.data_n)={vdd} v(xfrontend.data_p)=0
@@ -75,20 +76,20 @@ xload_o7 clk_o vdd vss rx_clkload
 + v(xfrontend.level_p)=0 v(xfrontend.preamp_n)={vdd} v(xfrontend.preamp_p)={0.76 * vdd}
 + v(xfrontend.q_e_b)={vdd} v(xfrontend.q_o_b)={vdd} v(xfrontend.slice_e_n)={vdd}
 + v(xfrontend.slice_e_p)={vdd} v(xfrontend.slice_o_n)={vdd} v(xfrontend.slice_o_p)={vdd}
-+ v(xfrontend.xbuffer_n.mid)=0 v(xfrontend.xbuffer_p.mid)={vdd} v(xfrontend.xdelay_n.mid)=0
-+ v(xfrontend.xdelay_p.mid)={vdd} v(xfrontend.xlatch_e.nq)=0
-+ v(xfrontend.xlatch_e.nqb)={0.81 * vdd} v(xfrontend.xlatch_o.nq)=0
-+ v(xfrontend.xlatch_o.nqb)={0.81 * vdd} v(xfrontend.xlevel.cmpa)={vdd}
-+ v(xfrontend.xlevel.cmpb)={0.28 * vdd} v(xfrontend.xlevel.gaina)=0
-+ v(xfrontend.xlevel.gainb)={vdd} v(xfrontend.xlevel.mira)={0.47 * vdd}
-+ v(xfrontend.xlevel.mirb)={0.54 * vdd} v(xfrontend.xlevel.sinka)={0.55 * vdd}
-+ v(xfrontend.xlevel.sinkb)={0.49 * vdd} v(xfrontend.xlevel.taila)={0.38 * vdd}
-+ v(xfrontend.xlevel.tailb)={0.26 * vdd} v(xfrontend.xpreamp.mid_n)={0.94 * vdd}
-+ v(xfrontend.xpreamp.mid_p)={0.81 * vdd} v(xfrontend.xpreamp.tail1)={0.31 * vdd}
-+ v(xfrontend.xpreamp.tail2)={0.40 * vdd} v(xfrontend.xslicer_e.dn)={vdd}
-+ v(xfrontend.xslicer_e.dp)={vdd} v(xfrontend.xslicer_e.tail)={0.79 * vdd}
-+ v(xfrontend.xslicer_o.dn)={vdd} v(xfrontend.xslicer_o.dp)={vdd}
-+ v(xfrontend.xslicer_o.tail)={0.79 * vdd}
++ v(xfrontend.xbuffer_n_mid)=0 v(xfrontend.xbuffer_p_mid)={vdd} v(xfrontend.xdelay_n_mid)=0
++ v(xfrontend.xdelay_p_mid)={vdd} v(xfrontend.xlatch_e_nq)=0
++ v(xfrontend.xlatch_e_nqb)={0.81 * vdd} v(xfrontend.xlatch_o_nq)=0
++ v(xfrontend.xlatch_o_nqb)={0.81 * vdd} v(xfrontend.xlevel_cmpa)={vdd}
++ v(xfrontend.xlevel_cmpb)={0.28 * vdd} v(xfrontend.xlevel_gaina)=0
++ v(xfrontend.xlevel_gainb)={vdd} v(xfrontend.xlevel_mira)={0.47 * vdd}
++ v(xfrontend.xlevel_mirb)={0.54 * vdd} v(xfrontend.xlevel_sinka)={0.55 * vdd}
++ v(xfrontend.xlevel_sinkb)={0.49 * vdd} v(xfrontend.xlevel_taila)={0.38 * vdd}
++ v(xfrontend.xlevel_tailb)={0.26 * vdd} v(xfrontend.xpreamp_mid_n)={0.94 * vdd}
++ v(xfrontend.xpreamp_mid_p)={0.81 * vdd} v(xfrontend.xpreamp_tail1)={0.31 * vdd}
++ v(xfrontend.xpreamp_tail2)={0.40 * vdd} v(xfrontend.xslicer_e_dn)={vdd}
++ v(xfrontend.xslicer_e_dp)={vdd} v(xfrontend.xslicer_e_tail)={0.79 * vdd}
++ v(xfrontend.xslicer_o_dn)={vdd} v(xfrontend.xslicer_o_dp)={vdd}
++ v(xfrontend.xslicer_o_tail)={0.79 * vdd}
 .option klu gminsteps=0
 
 .control
@@ -115,8 +116,32 @@ op
 let supply = v(vdd)
 let reference = v(vref)
 alter vpadbase dc = $&reference
+
+* The clocks follow the front end's own delay. A short transient finds when the data pair crosses
+* after the first 100 mV step, and both clocks then move so that each level reaches the data pair
+* 150 ps before its clk_e edge. They stood at a fixed 700 ps after the pad's step, which the drawn
+* front end's delay at ss exceeds.
+save v(clk_e) v(q_e) v(pad) v(vref) v(xfrontend.data_p) v(xfrontend.data_n)
+tran 5p 2.4n 0 20p
+let data = v(xfrontend.data_p) - v(xfrontend.data_n)
+meas tran data_first when data = 0 cross=1 from=1.2n
+let shift = data_first - 1.2n + 150p - 700p
+let start_e = 0.5n + shift
+let start_o = 1.125n + shift
+let stop_at = 16.4n + shift
+if start_e < 0
+  echo "error: the front end's delay leaves no room for the first clock edge"
+  quit 1
+end
+set supplyv = "$&supply"
+set start_ev = "$&start_e"
+set start_ov = "$&start_o"
+set stopv = "$&stop_at"
+destroy all
+alter @vclock_e[pulse] = [ $supplyv 0 $start_ev 50p 50p 575p 1.25n ]
+alter @vclock_o[pulse] = [ $supplyv 0 $start_ov 50p 50p 575p 1.25n ]
 save v(clk_e) v(q_e) v(pad) v(vref)
-tran 5p 16.4n 0 20p
+tran 5p $stopv 0 20p
 let half = const.supply / 2
 
 * clk_e edges 2 to 13 decide +od, -od for each overdrive, largest first; edge 1 sets q_e low

@@ -21,7 +21,8 @@ figures() {
 }
 
 # pad ramps about Vref at codes 0, 36 and 63
-spice_deck "$run/ramps" benches/threshold.sp
+source "$spice_root/benches/threshold_deck.sh"
+threshold_deck "$run/ramps"
 spice_run "$run/ramps"
 figures "$run/ramps/log.txt" threshold_mv centre_mv dead_band_mv headroom_mv preamp_first_gain preamp_gain \
     sigma_first_mv sigma_second_mv sigma_level_mv

@@ -69,37 +69,25 @@ xload_o7 clk_o vdd vss rx_clkload
 
 .control
 save v(vdd) v(vref) v(pad) v(xfrontend.level_p) v(xfrontend.level_n) v(xfrontend.data_p) v(xfrontend.data_n)
-+ v(xfrontend.xpreamp.mid_p) v(xfrontend.xpreamp.mid_n) v(xfrontend.preamp_p) v(xfrontend.preamp_n)
++ v(xfrontend.@mid_p@) v(xfrontend.@mid_n@) v(xfrontend.preamp_p) v(xfrontend.preamp_n)
 save v(mismatch_lvt) v(mismatch_svt)
-save @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[w] @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[l]
-save @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[w] @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[l]
-save @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[w] @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[l]
-save @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xfrontend.xpreamp.xin1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xfrontend.xpreamp.xin1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[vds] @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfrontend.xpreamp.xin2n.msky130_fd_pr__nfet_01v8[vds] @m.xfrontend.xpreamp.xin2n.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[vds] @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfrontend.xlevel.xina2.msky130_fd_pr__nfet_01v8[vds] @m.xfrontend.xlevel.xina2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfrontend.xlevel.xinb1.msky130_fd_pr__nfet_01v8[vds] @m.xfrontend.xlevel.xinb1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xfrontend.xlevel.xinb2.msky130_fd_pr__nfet_01v8[vds] @m.xfrontend.xlevel.xinb2.msky130_fd_pr__nfet_01v8[vdsat]
-
+* input pair devices, which benches/threshold.sh finds in the netlist by their nets
+@saves@
 op
 let supply = v(vdd)
 set supplyv = "$&supply"
 let half = supply / 2
 
 * threshold sigma of one input device of each stage, as the kit's wrappers scale it: the low-threshold
-* device by its area alone, the standard one by its size factor too (1.83 at 2/0.15 um)
-let width = 1e6 * @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[w]
-let length = 1e6 * @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[l]
+* device by its area alone, the standard one by its size factor too (1.83 at 2/0.15 um). A device drawn
+* as parallel units takes their total area and one unit's factor.
+@size_first@
 let sigma_first_mv = 1e3 * v(mismatch_lvt) / sqrt(width * length)
-let width = 1e6 * @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[w]
-let length = 1e6 * @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[l]
-let factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+@size_second@
+let factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / unit + 0.965) * (0.001 * 56 / (unit * length) + 0.999)
 let sigma_second_mv = 1e3 * v(mismatch_svt) * factor / sqrt(width * length)
-let width = 1e6 * @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[w]
-let length = 1e6 * @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[l]
-let factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+@size_level@
+let factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / unit + 0.965) * (0.001 * 56 / (unit * length) + 0.999)
 let sigma_level_mv = 1e3 * v(mismatch_svt) * factor / sqrt(width * length)
 echo "sigma_first_mv = $&sigma_first_mv"
 echo "sigma_second_mv = $&sigma_second_mv"
@@ -139,7 +127,7 @@ foreach code 0 36 63
 
 * each input pair's headroom where that pair balances: the first stage where its outputs cross, the
 * second where the pre-amplifier's do, each comparator of rx_level where its level output crosses mid-rail
-  let first_out = v(xfrontend.xpreamp.mid_p) - v(xfrontend.xpreamp.mid_n)
+  let first_out = v(xfrontend.@mid_p@) - v(xfrontend.@mid_n@)
   let both_out = v(xfrontend.preamp_p) - v(xfrontend.preamp_n)
   let level_p = v(xfrontend.level_p) - $halfv
   let level_n = v(xfrontend.level_n) - $halfv
@@ -147,31 +135,7 @@ foreach code 0 36 63
   meas tran second_balance when both_out=0 cross=1 from=10n to=90n
   meas tran level_a_balance when level_n=0 cross=1 from=10n to=90n
   meas tran level_b_balance when level_p=0 cross=1 from=10n to=90n
-  let margins = vector(8)
-  let excess = @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xfrontend.xpreamp.xin1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  meas tran margin find excess at=first_balance
-  let margins[0] = margin
-  let excess = @m.xfrontend.xpreamp.xin1n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xfrontend.xpreamp.xin1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  meas tran margin find excess at=first_balance
-  let margins[1] = margin
-  let excess = @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[vds] - @m.xfrontend.xpreamp.xin2p.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran margin find excess at=second_balance
-  let margins[2] = margin
-  let excess = @m.xfrontend.xpreamp.xin2n.msky130_fd_pr__nfet_01v8[vds] - @m.xfrontend.xpreamp.xin2n.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran margin find excess at=second_balance
-  let margins[3] = margin
-  let excess = @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[vds] - @m.xfrontend.xlevel.xina1.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran margin find excess at=level_a_balance
-  let margins[4] = margin
-  let excess = @m.xfrontend.xlevel.xina2.msky130_fd_pr__nfet_01v8[vds] - @m.xfrontend.xlevel.xina2.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran margin find excess at=level_a_balance
-  let margins[5] = margin
-  let excess = @m.xfrontend.xlevel.xinb1.msky130_fd_pr__nfet_01v8[vds] - @m.xfrontend.xlevel.xinb1.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran margin find excess at=level_b_balance
-  let margins[6] = margin
-  let excess = @m.xfrontend.xlevel.xinb2.msky130_fd_pr__nfet_01v8[vds] - @m.xfrontend.xlevel.xinb2.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran margin find excess at=level_b_balance
-  let margins[7] = margin
+@margins@
   let smallest = vecmin(margins)
   if smallest < $headroom
     set headroom = "$&smallest"
@@ -243,7 +207,7 @@ foreach code 0 36 63
   end
 
 * pre-amplifier gains over the up ramp, which stays in its linear range
-  let first_out = v(xfrontend.xpreamp.mid_p) - v(xfrontend.xpreamp.mid_n)
+  let first_out = v(xfrontend.@mid_p@) - v(xfrontend.@mid_n@)
   let both_out = v(xfrontend.preamp_p) - v(xfrontend.preamp_n)
   meas tran first_start find first_out at=20n
   meas tran first_end find first_out at=620n

@@ -37,10 +37,4 @@ xslicer_o data_p data_n clk_o vdd vss slice_o_p slice_o_n rx_slicer
 xlatch_e slice_e_n slice_e_p vdd vss q_e q_e_b rx_srlatch
 xlatch_o slice_o_n slice_o_p vdd vss q_o q_o_b rx_srlatch
 
-* estimated wire loads
-cwire_preamp_p preamp_p vss 5f
-cwire_preamp_n preamp_n vss 5f
-cwire_data_p data_p vss 10f
-cwire_data_n data_n vss 10f
-
 .ends rx_frontend

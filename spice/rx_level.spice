@@ -34,12 +34,4 @@ xinvap outn gaina vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 xinvbn outp gainb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvbp outp gainb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* estimated wire loads
-cwire_cmpa cmpa vss 1f
-cwire_cmpb cmpb vss 1f
-cwire_gaina gaina vss 1f
-cwire_gainb gainb vss 1f
-cwire_outp outp vss 2f
-cwire_outn outn vss 2f
-
 .ends rx_level

@@ -11,21 +11,10 @@ xin1n mid_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 p
 xload1p vdd mid_p vss sky130_fd_pr__res_high_po_0p69 l=3.5 $ 3.5 um long so the gain holds 3 at ss with low resistors, sets the bandwidth
 xload1n vdd mid_n vss sky130_fd_pr__res_high_po_0p69 l=3.5
 
-* tail feed
-* the pad couples into the tail so that a falling pad pulls the tail down at once. Without it the tail current
-* alone slews the tail by the pad swing above vref, and falling edges lag rising ones by about 40 ps.
-xfeed tail1 inp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 16 fF, adds about 9 fF at the pad
-
 * second stage
 xin2p outn mid_p tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same size, but its input sits near 1.5 V and needs no lvt
 xin2n outp mid_n tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload2p vdd outp vss sky130_fd_pr__res_high_po_0p69 l=3.5
 xload2n vdd outn vss sky130_fd_pr__res_high_po_0p69 l=3.5
-
-* estimated wire loads
-cwire_mid_p mid_p vss 3f
-cwire_mid_n mid_n vss 3f
-cwire_outp outp vss 4f
-cwire_outn outn vss 4f
 
 .ends rx_preamp

@@ -68,12 +68,14 @@ The bench lines are the sums of the cpu_s that each run printed, and the first l
 
 ## Set-up and use
 
-The project needs the machine's own tools: `signoff` (the project's sign-off command), ngspice 45, the SKY130 kit under `$PDK_ROOT` (sky130A), Verilator, Icarus Verilog, the machine's Yosys with read_slang built in, g++, GNU make and python3. The plot targets run the scripts of doc/plots with /usr/bin/python3, because Debian's apt package python3-matplotlib serves that interpreter alone and the python3 first on PATH may be another. Run as root they install the package when matplotlib is missing, and otherwise they stop with a message that names it. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the machine's own tools: `signoff` (the project's sign-off command), ngspice 45, Magic and netgen, the SKY130 kit under `$PDK_ROOT` (sky130A), Verilator, Icarus Verilog, the machine's Yosys with read_slang built in, g++, GNU make and python3. The layout plot needs the machine's python with the klayout module, named by `$PYTHON_EXE`. The plot targets run the scripts of doc/plots with /usr/bin/python3, because Debian's apt package python3-matplotlib serves that interpreter alone and the python3 first on PATH may be another. Run as root they install the package when matplotlib is missing, and otherwise they stop with a message that names it. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the tools and the model, then runs the lane bench at typical: the model stage trains the logic on the link model, and the whole transistor lane runs on the codes it found, printing its progress and then its figures |
-| `make test` | builds everything, runs the unit tests of the tools and the model, then `signoff run signoff/tayra.toml` and prints signoff/pending |
+| `make lane` | builds the tools and the model and draws the receivers, then runs the lane bench at typical: the model stage trains the logic on the link model, and the whole transistor lane runs on the codes it found, printing its progress and then its figures |
+| `make test` | builds everything and draws both receivers, runs the unit tests of the tools and the model, then `signoff run signoff/rx_frontend.toml` and `signoff run signoff/tayra.toml`, and prints signoff/pending |
+| `make layout` | draws rx_frontend and rx_strobe in Magic into build/gds |
+| `make layout_plot` | renders doc/plots/layout.png from the drawn rx_frontend |
 | `make unit` | the unit tests of the measurement and generator tools alone |
 | `make model-test` | the unit tests of the link model |
 | `make model-speed` | the model on one corner folder, printing its simulated bits per CPU second (a benchmark, not a test) |
@@ -92,6 +94,7 @@ signoff passes nothing from a command bench to the terminal while it runs. It ke
 |---|---|
 | spice/ | one hand-written ngspice subcircuit a block |
 | spice/top/ | the slice, the strobe transmitter and receiver, the clock load of eight slices and the two-die lane |
+| layout/ | the Magic scripts of the two drawn receivers and the layout plot script |
 | channel/ | the generated package channel |
 | benches/ | the ngspice decks, the lane and model bench scripts, and the crossed-corner configuration |
 | rtl/ | the training logic in SystemVerilog |
@@ -99,5 +102,5 @@ signoff passes nothing from a command bench to the terminal while it runs. It ke
 | model/ | the link model in C++, its tests and make rules |
 | tools/ | C++ tools: channel generator, lane stimulus, lane measurement, post-processors |
 | tests/ | unit tests, test cases and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the slice, and the drawn receivers), the locked limits and the pending list |
 | doc/ | block pages, the logic and model pages, the design review, design notes and plots |

@@ -61,7 +61,7 @@ benches/noise.sp drives rx_preamp from a source behind 17 ohm with its DC level 
 
 ## Slicer clock to output
 
-benches/slicer.sp holds the pad of rx_frontend at Vref (rx_vref, code 36) plus or minus the overdrive, behind 17 ohm. The clocks come through 50 ohm, a bench inverter and rx_clkbuf with the eight-slice load, as in the resolve testbench. The level changes 700 ps before each clk_e edge, and its sign alternates so that every decision that resolves toggles q_e, with the overdrives taken from 100 mV down. clk_to_q_ps is the time from clk_e crossing VDD/2 upwards to q_e crossing VDD/2, the slower of the two signs. A decision that is wrong, or that does not toggle q_e within 600 ps, is written as 1000.
+benches/slicer.sp holds the pad of rx_frontend at Vref (rx_vref, code 36) plus or minus the overdrive, behind 17 ohm. The clocks come through 50 ohm, a bench inverter and rx_clkbuf with the eight-slice load, as in the resolve testbench. A short transient first finds the pad-to-data delay of the front end on a 100 mV step, and the clocks are then moved so that each level reaches the data pair 150 ps before its clk_e edge. The level's sign alternates so that every decision that resolves toggles q_e, with the overdrives taken from 100 mV down. clk_to_q_ps is the time from clk_e crossing VDD/2 upwards to q_e crossing VDD/2, the slower of the two signs. A decision that is wrong, or that does not toggle q_e within 600 ps, is written as 1000.
 
 ## Results
 
@@ -99,7 +99,7 @@ With these figures a slicer samples the DQ pad 8 ps (tt), -6 ps (ss) and 22 ps (
 
 The victim and strobe columns differ by up to 81 mV on their edges, because the DQ bit leaves on the d0 half of its mux and the strobe's low half-cycle on the d1 half, and the strobe peaks 25 to 40 ps later after its launching edge.
 
-At 20 mV and below (10 mV and below at ff) the decision does not follow the pad within the 700 ps that each level is held, and slicer.dat holds 1000 there. A DC sweep of rx_preamp and rx_level alone, up and down through Vref, switches rx_level within 5 mV of Vref at tt, 4 mV at ss and 9 mV at ff, so the missing decisions come from the time that the chain takes to switch at a small overdrive and not from a static dead band. The model must treat a sample with less overdrive than the first resolved row as undecided.
+Where the decision does not follow the pad in time at a small overdrive, slicer.dat holds 1000. A DC sweep of rx_preamp and rx_level alone, up and down through Vref, switches rx_level within 5 mV of Vref at tt, 4 mV at ss and 9 mV at ff, so the missing decisions come from the time that the chain takes to switch at a small overdrive and not from a static dead band. The model must treat a sample with less overdrive than the first resolved row as undecided.
 
 ## Configuration
 

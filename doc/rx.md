@@ -10,8 +10,8 @@ The DQ receiver (rx_frontend) and the strobe receiver (rx_strobe) are built from
 | rx_level | inp inn ibias vdd vss outp outn | two NMOS-input comparators with swapped inputs, 100 uA each, each with a push-pull gain stage and an output inverter |
 | rx_clkbuf | in vdd vss out | two inverters, the last one 8/24 um |
 | rx_clkload | clk vdd vss | the gate load that one slicer puts on its clock |
-| rx_slicer | inp inn clk vdd vss outp outn | StrongARM latch, precharged while clk is low |
-| rx_srlatch | s_b r_b vdd vss q qb | NAND SR latch, s_b from slicer outn and r_b from slicer outp |
+| rx_slicer | inp inn clk vdd vss outp outn | StrongARM latch with low-threshold nfets, precharged while clk is low |
+| rx_srlatch | s_b r_b vdd vss q qb | NAND SR latch with low-threshold nfets, s_b from slicer outn and r_b from slicer outp |
 | rx_frontend | pad vref clk_e clk_o ibias vdd vss q_e q_o | rx_preamp, rx_level, four rx_clkbuf, dummy loads, two slicers and two SR latches |
 | rx_strobe | dqs_pad vref ibias vdd vss clk_e clk_o | rx_preamp, rx_level and two rx_clkbuf |
 
@@ -25,7 +25,7 @@ Each of rx_frontend and rx_strobe takes 50 uA at ibias, sunk by an NMOS diode ne
 
 Both stages have the same sizes and currents. The first-stage pair uses low-threshold devices, because with Vref at 55 % of VDDQ at ss a standard pair leaves the tail mirror in triode. The second stage sees its input near 1.5 V and uses standard devices. The pair devices are 10/0.3 um, and the first stage sets most of the input-referred offset (about 5 mV sigma).
 
-When the pad is above Vref, the first-stage tail follows the pad. A 16 fF MIM capacitor from the pad to that tail pulls it down with a falling pad. Without it the tail current alone slews the tail, and falling edges lag rising ones by about 40 ps, which appears as strobe duty error. The capacitor adds about 9 fF at the pad.
+When the pad is above Vref, the first-stage tail follows the pad, and on a falling pad the tail current alone slews it back, so falling edges reach the outputs later than rising ones. A 16 fF MIM capacitor from the pad to that tail once pulled it down with the pad, but it bought under 2 ps of that skew for 12 fF at the pad, and the drawn front end could not carry it within the 30 fF input budget, so it is gone.
 
 ## Comparator
 
@@ -35,15 +35,37 @@ The pad-referred threshold, the dead band and the input pairs' headroom come fro
 
 ## Matching and sampling
 
-The data path and the strobe path are the same circuits with the same loads up to the slicer pins, except for one aperture buffer in the data path. The clock wire across eight slices is estimated at 150 fF per phase and sits in the testbench, while rx_frontend carries a 150 fF MIM copy of it on each data net. The slicer decides where data_p and data_n cross, and the clocks are timed at mid-rail. A difference between the high and low time of both clocks cannot be trained out by the strobe threshold, because rx_duty compares clk_e with clk_o.
+The data path and the strobe path are the same circuits with the same loads up to the slicer pins, except for one aperture buffer in the data path. Both receivers are drawn from one layout of the chain (section Layout), so their wiring matches too. The clock wire across eight slices is estimated at 150 fF per phase and sits in the testbench, while rx_frontend carries a 150 fF MIM copy of it on each data net. The slicer decides where data_p and data_n cross, and the clocks are timed at mid-rail. A difference between the high and low time of both clocks cannot be trained out by the strobe threshold, because rx_duty compares clk_e with clk_o.
 
 With rail-to-rail inputs the StrongARM decides well after its clock crosses mid-rail, because its integration phase lasts until one side has discharged. benches/rx_aperture.sp finds this aperture at 58 ps at tt, 85 ps at ss and 48 ps at ff. An extra rx_clkbuf between rx_level and each data buffer delays the data by about the same amount, and because it is the same cell, rx_level still drives exactly one rx_clkbuf input, as in rx_strobe. strobe_skew_ps therefore reads positive by design. The sampling instant, taken as the clock edge plus the aperture, then lies 11 to 33 ps ahead of the centre of the data eye at the slicer inputs for both slicers at every corner, where without the extra buffer it lay 53 to 91 ps late.
 
 The DQS pad crosses 0.5 UI after the DQ pad, and the paths carry this offset to the slicers, so each slicer decides near the middle of the data eye at its inputs. With the testbench waveforms the nearest data crossing is at least 270 ps from every sampling instant. A data change after the decision cannot flip a regenerated StrongARM, and the SR latch holds q while the slicer precharges.
 
+## Layout
+
+rx_frontend and rx_strobe are drawn in Magic by layout/rx_frontend.tcl and layout/rx_strobe.tcl, which place the kit's device generators and wire them by coordinates. Both source layout/receiver.tcl, which holds the drawing helpers and the amplifier chain, so the strobe's pre-amplifier and rx_level are the same drawing as the data path's and carry the same wiring. `make layout` writes build/gds/rx_frontend.gds and build/gds/rx_strobe.gds, and `make layout_plot` renders doc/plots/layout.png from the first. Both cells are flat, so their extracted netlists hold no rx_preamp or rx_level subcircuit and the schematics stay in use for everything else.
+
+Every transistor is a single-finger generator unit in its own li guard ring, p-tap for nfets and n-tap in nwell for pfets. Units of one width in a row share their ring sides, and each row's supply rail runs in li, contacts and m1 along its bottom ring side. m1 carries the device terminals, the rails and the gate stubs, m2 the horizontal tracks, m3 the vertical spines, and m4 only the MIM top plates. The left edge holds the m3 supply spines and a corridor of m3 spines for the nets that pass between sections (ibias, preamp_p/n, level_p/n, data_p/n). Ports are labelled on m3, pad (dqs_pad in rx_strobe), vref, ibias, vss and vdd at the bottom edge and the clocks and q outputs at the top edge.
+
+| Section, from the pad end | Contents | Matching |
+|---|---|---|
+| pre-amplifier | bias mirror row (dummy, T1 T2 T1 T2 R T2 T1 T2 T1, dummy), both input pairs as A B B A of 5 um units between dummies, the four load resistors | pad and Vref rise as an equal pair of m3 spines, and each pair's two tracks span the same range |
+| rx_level | tail row (dummy, A B B A, dummy), the nfet row and the pfet row, comparator b the mirror image of comparator a | each pair drain sits under its pfet drain, and both output inverters sit at the axis |
+| data buffers (rx_frontend) | both chains mirrored about an axis, seven dummy loads of one 4 um nfet and four 0.5 um pfets on each data net, one 8.6 um MIM on each | data_p and data_n within 0.02 fF of each other |
+| slicers (rx_frontend) | slicer_e and its SR latch, slicer_o and its latch as their mirror image | both data routes 28.47 um from pin to gate |
+| clock buffers (rx_strobe) | the clk_e buffer below the clk_o buffer, drawn alike | |
+
+| Figure | rx_frontend | rx_strobe |
+|---|---|---|
+| area (um2) | 5117 | 2848 |
+| extracted wiring capacitance (fF) | 501 | 240 |
+| pad capacitance at 800 MHz, pad at Vref, worst of three Vref codes (fF) | 20.2, 19.9 and 20.3 at tt, ss and ff | |
+
+The figures come from signoff's own extraction (capacitance only) in an own run of signoff/rx_frontend.toml and from own `signoff sim` runs of the fe_pad_cap bench on the extracted front end. DRC (the kit's KLayout deck and Magic's full rules) and netgen LVS pass for both cells. Antenna and density rules are not run. The schematic loses its estimated wire loads, because LVS refuses ideal elements, and the layouts carry the wiring instead.
+
 ## Results
 
-All figures are from `signoff sim` runs of the schematics with estimated wire loads, benches/blocks.toml for the block testbenches and signoff/tayra.toml for resolve. benches/rx_path.sp compares 46 bits, which shows function but no error rate.
+The figures below are from `signoff sim` runs of the schematics with estimated wire loads, made before the receivers were drawn, benches/blocks.toml for the block testbenches and signoff/tayra.toml for resolve. The drawn receivers' figures are in the section Layout and in the README's results. benches/rx_path.sp compares 46 bits, which shows function but no error rate.
 
 | Figure | tt | ss | ff | Testbench |
 |---|---|---|---|---|
@@ -66,7 +88,7 @@ All figures are from `signoff sim` runs of the schematics with estimated wire lo
 | strobe_duty_error_ui | 0.030 | 0.028 | 0.027 | benches/rx_path.sp |
 | rx_current_ma | 1.42 | 1.40 | 1.46 | benches/rx_path.sp |
 | strobe_current_ma | 1.74 | 1.69 | 1.83 | benches/rx_path.sp |
-| smallest pad step decided 700 ps ahead | 10 mV (151 ps) | 20 mV (241 ps) | 5 mV (109 ps) | benches/slicer.sp |
+| smallest pad step decided, held 700 ps ahead (before the drawn front end) | 10 mV (151 ps) | 20 mV (241 ps) | 5 mV (109 ps) | benches/slicer.sp |
 | t_resolve_ps | 144.3 | 201.2 | 108.2 | benches/resolve.sp |
 | wrong_decisions (of 12) | 0 | 0 | 0 | benches/resolve.sp |
 | t_resolve_ps, worst of 30 mismatch samples | not run | 220.5 | not run | benches/resolve.sp |
@@ -109,10 +131,10 @@ strobe_duty_error_ui compares clk_e with clk_o and cannot see a stretch common t
 
 benches/rx_path.sp drives the DQ pad with 48 PRBS7 bits (80 ps edges) and the DQS pad with an 800 MHz square wave 0.5 UI later, both from VDDQ down to 0.51 VDDQ. Both Vref inputs are ideal sources at 75.5 % of VDDQ, which keeps the run near one minute. The seven other slices on each phase are rx_slicer and rx_srlatch instances with their data inputs tied to the rails. The first two bits are not compared. strobe_skew_ps is the mean of the rising and falling data delays (pad crossing to the data_p and data_n crossing) less the delay from the DQS pad to clk_e or clk_o at mid-rail, whichever differs more. strobe_duty_error_ui compares the interval from clk_e to clk_o with one UI.
 
-benches/resolve.sp drives the pad through 34 ohm at Vref +40 mV, steps it to -40 mV at 1.13 ns and back at 2.38 ns, so the second rising edge of each slicer clock decides -40 mV and the third +40 mV, and each of these decisions differs from the one before. Both SR latches start holding a one, as after the idle line, so the first timed decision of each slicer follows a settled one. The clocks come through 50 ohm with 50 ps edges, a small inverter in the testbench and rx_clkbuf, with the eight-slice load. t_resolve_ps is the worst of the 12 timed decisions (two slicers, two signs, codes 0, 36 and 63), from the clock at VDD/2 to q at VDD/2. A decision that does not move q the right way within 600 ps counts in wrong_decisions and as 1000 ps. Its measure q_edge then finds no crossing, so the testbench entry lists q_edge in may_fail.
+benches/resolve.sp drives the pad through 34 ohm at Vref +40 mV and steps it to -40 mV and back every 1.25 ns, so the second rising edge of each slicer clock decides -40 mV and the third +40 mV, and each of these decisions differs from the one before. A short transient at code 0 first measures the pad-to-slicer delay, and the first step is then placed so that the data pair crosses 250 ps ahead of clk_e's second rising edge, as the strobe places it in the link. Both SR latches start holding a one, as after the idle line, so the first timed decision of each slicer follows a settled one. The clocks come through 50 ohm with 50 ps edges, a small inverter and a copy of rx_clkbuf, and carry the seven other slices' clock gates and 150 fF of wire. The copies are drawn in the testbench from kit devices, so that rx_frontend is the testbench's only cell and signoff judges its resolve rows on the drawn front end alone. t_resolve_ps is the worst of the 12 timed decisions (two slicers, two signs, codes 0, 36 and 63), from the clock at VDD/2 to q at VDD/2. A decision that does not move q the right way within 600 ps counts in wrong_decisions and as 1000 ps. Its measure q_edge then finds no crossing, so the testbench entry lists q_edge in may_fail.
 
 Vref comes from a copy of the rx_vref string with the switches of fine and coarse lines 0, 4 and 7 (benches/vref_paths.spice), whose select lines are driven by testbench levels because the decoder is static at each code. The copy keeps 24 of the 296 transistors of rx_vref. benches/vref_paths.sp compares it with rx_vref at the three codes. The tap voltage agrees within 11 uV and the source resistance within 0.003 % at every corner, and the impedance above 200 MHz within 7 %. Between 1 and 200 MHz the copy reads up to 17 % high, because the junctions of the omitted switches along the string are missing. That band hardly acts within a 4.6 ns transient, and with the whole switch matrix in the copy the ss figure moved by 0.2 ps.
 
-Note that clk_e crosses mid-rail soon after the data crossing at the slicer inputs (117 to 132 ps later at tt, 54 to 69 ps at ss and 196 to 207 ps at ff in a run before the output inverters of rx_level were widened, which moves the data crossing by a few ps), while clk_o samples data that settled about 700 ps earlier. In the link the clocks come about 0.5 UI less the aperture after the data crossing, so at ss the clk_e decisions here sit about 160 ps later in the data eye than in the link. They include part of the data path's settling and set the worst figure at ss. The worst mismatch sample at ss (sample 10, 213.5 ps) is such a decision. In an earlier run, which gave it 240.2 ps, its data crossed 29 ps after the clk_e edge, while slicer_o took 196 ps on the same sample. The push-pull stage of rx_level made the data path 36 ps slower at ss, and the pad steps moved 36 ps earlier with it, so the data still crosses as far ahead of clk_e as in those runs.
+Before the step was placed from the measured delay, the testbench's clocks sat at fixed times, and the drawn front end's data crossed after clk_e's edge at ss, which counted every clk_e decision as wrong (doc/notes/rx.md).
 
 A run of benches/resolve.sp costs 8 CPU seconds at ss, 10 at tt and 12 at ff in ngspice (1,500 to 1,900 time points over the three 4.6 ns transients), and about 11 CPU seconds a sample in the 30-sample run at ss, signoff's own work included.

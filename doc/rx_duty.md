@@ -52,7 +52,7 @@ The logic must provide duty_clk as clk100 divided by eight (12.5 MHz, 40 ns high
 benches/duty.sh runs three decks at one corner or mismatch sample, each through ngspice with the corner's header and netlist:
 
 1. A bisection of one pull-up and one pull-down leg at 0.5 VDDQ picks the corner's ZQ codes with the lane's end-code rule.
-2. benches/duty_strobe.sp runs die A's DQS transmitter into the package copy with quiet terminated neighbours, die B's DQS transmitter in odt and rx_strobe with its eight-slice loads at the far pad, for 20 ns. It writes the last period of the far pad to strobe.dat. The run fails when the last two periods still differ by more than 1 mV in level or 6 ps in high time.
+2. benches/duty_strobe.sp runs die A's DQS transmitter into the package copy with quiet terminated neighbours, die B's DQS transmitter in odt and rx_strobe with its eight-slice loads at the far pad, for 28 ns. It writes the last period of the far pad to strobe.dat. The run fails when the last two periods still differ by more than 1 mV in level or 6 ps in high time.
 3. benches/duty.sp replays that period, repeated, through 18 ohm (the termination beside the trace) into rx_strobe with rx_vref_dqs, the eight-slice loads and rx_duty on a duty_clk source through 50 ohm and a kit inverter. It measures the duty at codes 0, 21, 42 and 63, bisects the codes between the pair whose duty changes sign, and then moves the ladder supply at the balance code until two trials whose decisions differ lie within 0.0008 UI of duty error, aiming each trial just past the trip that the filter difference at the decision predicts (two or three trials).
 
 Each trial is one transient from its own operating point, so the ladder starts settled at the trial's code. The clocks settle within 1.5 ns, and the duty is taken from the edges of one period at VDD/2. The filter nodes are held at VDD/2 until the clock averages are known, then at those averages until the first section crosses its average, and are then let go. duty_clk rises 7.5 ns into the trial, about 3 ns after the averages are applied. A 60 ns check at tt (code 32) showed the filtered difference within 1 mV of the held value at the decision and drifting by 2.6 mV (0.0014 UI) over the next 50 ns as the receive side settled, so the table and the decisions carry that much of an early-time bias, in the same direction.
@@ -107,4 +107,4 @@ The trained threshold lands within one code of the trip point, so the duty error
 
 ## Cost
 
-A sample took 400 to 460 CPU seconds in the runs of the first table and 180 to 206 CPU seconds in the ten-sample run, still far above the 30 s aimed for. The transmitters of both dies hold over 1,200 transistors and cost about 5 CPU seconds a ns of strobe, and the far-pad strobe needs 20 ns to become periodic, so the recording alone takes about 75 to 100 s. On the receive side the 296 static transistors of the ladder's decoder take most of each trial. The design notes of the duty detector record the steps that brought a sample down from tens of CPU minutes.
+A sample took 400 to 460 CPU seconds in the runs of the first table and 180 to 206 CPU seconds in the ten-sample run, still far above the 30 s aimed for. The transmitters of both dies hold over 1,200 transistors and cost about 5 CPU seconds a ns of strobe, and the far-pad strobe needs 28 ns to become periodic, so the recording alone takes about 100 to 140 s. On the receive side the 296 static transistors of the ladder's decoder take most of each trial. The design notes of the duty detector record the steps that brought a sample down from tens of CPU minutes.

@@ -137,4 +137,4 @@ Every figure of these two tables comes from own ngspice runs of the decks in cop
 
 The pulse deck's zero-level operating point at ff is not a valid state, before the cuts as after them. True gmin stepping ends on a point where the bench inverters with 1.89 V at their inputs sit at 0.71 V, the crosstalk line's pre-driver outputs at 0.98 and 0.11 V and both of its pads at about 0.9695 V, where at tt the near pad lies 36 mV below the far one. Source stepping on that line alone gives clean levels with the two dies' modes swapped, so the intended state has far_zero_v near 0.968 V (1.4 mV lower) and near_zero_v near 0.930 V (40 mV lower). near_zero_v sets the thresholds of the victim's edge measures, so tx_edge_ps and the aggressor's placement at ff rest on it too. Node sets on every logic node of the line give the intended state at tt in 31 iterations but not at ff, and the deck's own checks (near pad below 0.75 VDDQ, far zero below far one) pass the wrong state. It stays open (signoff/pending, pulse_zero_ff).
 
-The node sets of the path and slicer decks name rx_frontend's inner nodes by their schematic hierarchy (xfe.xlevel.cmpa and the like). Once rx_frontend is simulated from its extracted flat netlist, those names change, so the node sets must follow the extracted names or be dropped, and the operating points of both decks checked again.
+The node sets of the path and slicer decks named the receivers' inner nodes by their schematic hierarchy (xfe.xlevel.cmpa and the like). The drawn rx_frontend and rx_strobe are simulated from flat extracted netlists, whose nets carry the flattened names (xlevel_cmpa), so the node sets now use those. ngspice passes over a node set on a node that does not exist, so a schematic run (`signoff sim --schematic`) keeps only the node sets on the ports' nets.

@@ -148,3 +148,41 @@ The tail feed moves the skew by about 0.15 ps a fF, so closing it by capacitance
 ## Resolve testbench after the push-pull stage
 
 With the push-pull stage, the worst of the 30 mismatch samples in the resolve testbench at ss rose from 213.5 to 246.7 ps, because the data path became 36 ps slower while the testbench's clocks stayed where they were, so the data crossed nearer clk_e. In the link the strobe passes the same chain. The pad steps now lead the clocks by those 36 ps, which keeps the data crossing as far ahead of clk_e as it was, and the 30 samples give 196.5 to 220.5 ps (signoff sim, schematic).
+
+## First layout trials: shared rings, gate stubs and rails
+
+The first trial cell, an rx_srlatch, failed both checks. Where two generator rings of different widths shared a side, and at some junctions of equal ones, the m1 strips that the generator draws along its rings put their contacts 0.28 um apart against 0.38 um (mcon.2). The rings are now drawn with li alone, and the script lays its own rail of li, contacts and m1 along each row's bottom ring side. Units of different widths stand 0.6 um apart. The first routing then shorted s_b, r_b, q and qb in LVS, because the vertical m2 stubs from the gates crossed the horizontal m2 tracks of the other nets. Gate stubs now run in m1 over the ring's li side up to their track. Magic also refuses generator cells whose rings overlap in a hierarchical cell, so the script flattens the block before it writes the GDS.
+
+## Wire estimates refused by LVS
+
+signoff's LVS refuses a schematic that holds ideal elements ("the schematic holds ideal elements, which can't be drawn"). The estimated wire capacitors of rx_preamp, rx_level, rx_frontend and rx_strobe are therefore gone, and the drawn layouts carry their wiring instead.
+
+## Pad capacitance over the budget with the tail feed
+
+The first extracted front end gave 33.8, 35.6 and 32.2 fF at the pad at tt, ss and ff with the pad at Vref (fe_pad_cap bench, own signoff sim runs), against 30 fF. The schematic without wire estimates gave 26.5, 28.5 and 24.9 fF, and without the 16 fF tail-feed MIM 16.1 fF at ss, so the feed alone put 12.3 fF on the pad, and its bottom plate and pad spine added about 2 fF of wiring. The feed had bought 1.9 ps of skew at tt (section Rise-to-fall skew on far-pad edges). It is removed from rx_preamp, and the pad and Vref spines, which had run side by side for about 9 um, now rise as an equal pair 3.5 um apart on either side of the first-stage pair's centre. The drawn front end then gives 20.2, 19.9 and 20.3 fF.
+
+## Data path slowed by its own wiring, and the strobe drawn from the same chain
+
+On the first extracted front end at ss the resolve testbench took every clk_e decision as wrong, because the data pair crossed at the slicers 418 ps later than on the schematic, after clk_e's edge. Stage by stage from the pad step (own run with probes, ss, sample 0), the pre-amplifier's outputs crossed after 198 ps against 128 ps, rx_level's after 716 ps against 418 ps, the delay buffer's after 890 ps against 527 ps and the data pair after 1116 ps against 698 ps. Taking the wiring off rx_level's inner nets in a copy of the extracted netlist gave back 150 ps, off its outputs 111 ps. The lane at tt then stopped in its model stage, where the path deck found no flip of the rising decision within its search, because the schematic strobe path no longer matched the drawn data path.
+
+Redrawing the pre-amplifier, rx_level and the buffers for shorter nets took rx_level's inner nets from 4.7 to 7.1 fF down to 3.8 to 6.1 fF and its outputs from 8.1 to 5.1 fF, but no further: the metal over a device's own source and drain columns sets a floor (1.7 fF for a 6 um pfet's drain, 1.2 fF for a 4 um nfet's, from single units extracted alone), which is above the estimates the schematics had carried. The strobe receiver is therefore drawn as well, from the same procedures as the front end's pre-amplifier and rx_level, so that both chains carry the same wiring by construction, and the strobe's estimated loads are gone. The path deck's trials grew from 2.1 to 2.6 ns, because the slower strobe put clk_o's sampling instant past the end of a trial.
+
+## Resolve time on the drawn slicers
+
+With the data placed ahead of the clocks again, the drawn slicers took 279 ps at ss from clk_e to q against 250 ps, where the schematic took 197 ps. Taking the wiring off single net groups in a copy of the extracted netlist gave back 44 ps on the slicer outputs, 41 ps on the SR latch nets and 17 ps on the slicer's inner nets. On the -40 mV decision the slicer output crossed mid-rail 127 ps after the clock, qb 89 ps later and q another 83 ps later. Attempts (own runs of the resolve testbench at ss, extracted, or of copies of its netlist):
+
+| Change | Resolve at ss (ps) |
+|---|---|
+| none | 279 |
+| slicers redrawn for shorter nets | 299 (the outputs stayed near 7 fF, the tails and data grew), reverted |
+| latch pfet driving qb 3 to 4.5 um and the q pull-downs 4 to 6 um, copies of the netlist | 286 to 308 |
+| slicer regeneration nfets 2 to 3 um | 304 |
+| direct pull-downs from inverted inputs added to the latch | 241 on one sign, 303 on the other |
+| every nfet of the slicer and latch low-threshold | 235 |
+| the same with the set pfets 3.5 and 4.5 um | 224 |
+
+The last one is kept: rx_slicer and rx_srlatch use nfet_01v8_lvt throughout, xpq1 is 3.5 um and xpqb1 4.5 um, and rx_clkload's tail follows the slicer's. Drawn, it gives 229 ps at ss, and 225.8 to 235.6 ps over the 30 mismatch samples at ss (signoff sim, extracted). rx_duty, which uses both cells, kept its offset within -0.0029 to +0.0021 UI over its 30 samples at tt (signoff sim, schematic).
+
+## Slicer table at ss with the drawn front end
+
+The model stage of the lane at ss stopped training, because every decision of the training was late: the slicer deck wrote 1000 ps at every overdrive. The deck changed the pad 700 ps before each clk_e edge, and the drawn front end's pad-to-data delay at ss is 930 ps, so no level reached the slicers before its clock. The deck now measures that delay on its first 100 mV step and moves both clocks so that each level reaches the data pair 150 ps before its clk_e edge. At ss it then decides 20 mV and more (254 ps at 20 mV, 223 ps at 100 mV) and misses 10 mV and less (own run of the deck, extracted).

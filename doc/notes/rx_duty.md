@@ -14,7 +14,7 @@ Die A's DQS transmitter, the channel, die B's terminating transmitter and the re
 
 ## The far-pad strobe drifts for several ns
 
-In the first recording the far-pad strobe still moved 11 mV from one period to the next 4 ns after the clock started, and 3.7 mV after 10 ns, with both levels falling together. The low-frequency skin branches of the channel have L/R near 8 ns, so the average line current, and with it both levels, settles slowly after the transmitter starts from a static operating point. A shift of 13 mV moves the balance point by more than two codes. The recording now runs for 20 ns, and the testbench fails when the last two periods differ by more than 1 mV.
+In the first recording the far-pad strobe still moved 11 mV from one period to the next 4 ns after the clock started, and 3.7 mV after 10 ns, with both levels falling together. The low-frequency skin branches of the channel have L/R near 8 ns, so the average line current, and with it both levels, settles slowly after the transmitter starts from a static operating point. A shift of 13 mV moves the balance point by more than two codes. The recording ran for 20 ns, and the testbench fails when the last two periods differ by more than 1 mV. With the drawn rx_strobe at ss the last two periods of 20 ns still differed by 1.88 mV (1.39 mV after 24 ns, 0.90 mV after 26 ns and 0.71 mV after 28 ns, own runs of the recording deck), so the recording now runs for 28 ns.
 
 ## Replay at 200 points a ns
 
