@@ -1,6 +1,6 @@
 # tayra-stack
 
-tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-die DRAM package, on SKY130 at 1.8 V ±5% from 0 to 105 °C. It carries 1.6 Gb/s per pin with pseudo-open-drain signalling between a logic die and a memory die bonded above it. Both dies carry the same slice. The transmitting die drives with seven 240 ohm pull-down and seven 240 ohm pull-up legs trimmed by six-bit ZQ codes, and the receiving die turns on the same pull-up legs as its 34 ohm termination to VDDQ. The receiver compares its pad against a trained reference in a two-stage pre-amplifier and samples it with two StrongARM slicers, one on each edge of the forwarded strobe. The strobe receiver has its own reference ladder, trained on the strobe's duty by rx_duty. On each die the training logic calibrates both leg sets against a 240 ohm RZQ through zq_cal, finds the strobe threshold and searches the Vref of both directions on PRBS7, and the link model runs that logic over eight DQ and the strobe on figures that ngspice measures at the same corner.
+tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-die DRAM package, on SKY130 at 1.8 V ±5% from 0 to 105 °C. It carries 1.6 Gb/s per pin with pseudo-open-drain signalling between a logic die and a memory die bonded above it. Both dies carry the same slice. The transmitting die drives with seven 240 ohm pull-down and seven 240 ohm pull-up legs trimmed by six-bit ZQ codes, and the receiving die turns on the same pull-up legs as its 34 ohm termination to VDDQ. The receiver compares its pad against a trained reference in a two-stage pre-amplifier and samples it with two StrongARM slicers, one on each edge of the forwarded strobe. The strobe receiver has its own reference ladder, trained on the strobe's duty by rx_duty. Both receivers are drawn in Magic from the kit's device generators, from one layout of their shared amplifier chain, and every bench simulates them from their extracted netlists (doc/plots/layout.png shows rx_frontend). On each die the training logic calibrates both leg sets against a 240 ohm RZQ through zq_cal, finds the strobe threshold and searches the Vref of both directions on PRBS7, and the link model runs that logic over eight DQ and the strobe on figures that ngspice measures at the same corner.
 
 ```
  die A (drive)                                   package                                  die B (receive, odt)
@@ -14,57 +14,60 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of revision 761f359, with the locked limits beside it and an empty HOME, on the 8-core machine with signoff running three jobs. It took 47.2 minutes of wall time and 144.8 CPU minutes (user 8,492.5 s and system 196.7 s under /usr/bin/time), against the 200 CPU minutes allowed and the 30 minutes of wall time aimed for. Its spec group ended OPEN with 41 of 49 items met: the 7 rows of the flow and the IBIS view are not built, and fe_skew is missed. Each stands in signoff/pending. Its faults group caught all three planted faults (leg_finger_code_bit in the zq bench, logic_ones_over_128 and vref_taps_crossed). Its last line was SIGNOFF OPEN, which is not a sign-off.
+Figures from the sign-off run of `.ci/run` on a clean clone of revision 532d266, with the locked limits beside it and an empty HOME, on the 8-core machine with signoff running three jobs. It took 52.5 minutes of wall time and 160.9 CPU minutes (user 9,418.6 s and system 236.3 s under /usr/bin/time), against the 200 CPU minutes allowed and the 30 minutes of wall time aimed for. signoff/rx_frontend.toml ended in SIGNOFF PASS: DRC, LVS and extraction of both drawn receivers, fe_resolve_mm, the pad capacitance row and the layout fault (layout_slicer_clocks_crossed, caught by LVS). signoff/tayra.toml ended in SIGNOFF OPEN, which is not a sign-off: its spec group met 41 of 49 items, the 7 rows of the flow and the IBIS view are not built, and fe_skew is missed, each in signoff/pending. Its faults group caught all three of its planted faults (leg_finger_code_bit in the zq bench, logic_ones_over_128 and vref_taps_crossed).
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | 0 errors in 256 bits | lane, tt, schematic |
-| PRBS7 errors at every corner | 0 in at least 254 bits | 0 in 256 bits at tt, ss and ff | lane, schematic |
-| Far-pad eye height at ss | at least 300 mV | 464 mV (507 mV at tt, 548 mV at ff) | lane, schematic, front end not yet extracted |
-| Far-pad eye width at ss | at least 0.5 UI (stretch 0.6 UI) | 0.755 UI (0.835 UI at tt, 0.886 UI at ff) | lane, schematic |
-| Energy at tt | at most 40 pJ/bit | 20.1 pJ/bit (driver, termination, receiver, an eighth of the strobe path with rx_duty) | lane, tt, schematic |
-| Pull-up and pull-down impedance at 0.5 VDDQ on the codes the logic found | 30.6 to 37.4 ohm | 34.10 and 34.54 ohm at tt (codes 28, 25), 34.02 and 34.17 at ss (44, 54), 33.86 and 34.05 at ff (15, 12) | zq bench: transistor driver at the codes the logic found on the model's ZQ tables |
+| PRBS7 errors at tt, both neighbours inverted | 0 in at least 254 bits | 0 errors in 256 bits | lane, tt, extracted |
+| PRBS7 errors at every corner | 0 in at least 254 bits | 0 in 256 bits at tt, ss and ff | lane, extracted |
+| Far-pad eye height at ss | at least 300 mV | 461.5 mV (508.4 mV at tt, 547.0 mV at ff) | lane, extracted |
+| Far-pad eye width at ss | at least 0.5 UI (stretch 0.6 UI) | 0.752 UI (0.834 UI at tt, 0.886 UI at ff) | lane, extracted |
+| Energy at tt | at most 40 pJ/bit | 20.4 pJ/bit (driver, termination, receiver, an eighth of the strobe path with rx_duty) | lane, tt, extracted |
+| Pull-up and pull-down impedance at 0.5 VDDQ on the codes the logic found | 30.6 to 37.4 ohm | 34.10 and 34.54 ohm at tt (codes 28, 25), 34.02 and 34.17 at ss (44, 54), 33.86 and 34.05 at ff (15, 12) | zq bench: transistor driver at the codes the logic found on the model's ZQ tables, schematic |
 | Training time from reset | at most 40 us | 36.55 us at every corner (fixed schedule) | model bench on each corner's tables |
 | Open RZQ flag and its time | flag set, within 40 us | flag at 6.42 us at every corner | model bench |
-| Model eye height against transistors | within 20 % | 4.6 % at tt, 6.3 % at ss, 2.7 % at ff | lane against the model on the same 256 bits |
-| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 213, 191 and 236 mV at tt, ss and ff (estimate, with 2 ps rms clock jitter, the front end's offset sigma of 4.95 to 5.06 mV and the pre-amplifier's noise) | model bench |
+| Model eye height against transistors | within 20 % | 4.3 % at tt, 6.8 % at ss, 2.9 % at ff | lane against the model on the same 256 bits, extracted |
+| Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 204, 177 and 230 mV at tt, ss and ff (estimate, with 2 ps rms clock jitter, the front end's offset sigma of 4.98 to 5.10 mV and the pre-amplifier's noise) | model bench, on tables of the extracted receivers |
 | Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % at tt, ss and ff | vref, schematic |
 | Vref step, largest and smallest | at most 12 mV, at least 1 mV | 10.68 mV at ff, 9.66 mV at ss; 10.35 and 9.96 mV over 20 mismatch samples at tt | vref, schematic |
-| Resolve of +-40 mV at the pad | at most 250 ps | 144, 201 and 108 ps at tt, ss and ff; 197 to 220 ps over 30 mismatch samples at ss, no wrong decision | resolve, schematic |
+| Resolve of +-40 mV at the pad | at most 250 ps | 157, 229 and 116 ps at tt, ss and ff; 225.8 to 235.6 ps over 30 mismatch samples at ss, no wrong decision (the same figures are fe_resolve_mm of signoff/rx_frontend.toml) | resolve, extracted |
+| Front-end pad capacitance at 800 MHz, pad at Vref (plan, row of signoff/rx_frontend.toml) | at most 30 fF | 20.2, 19.9 and 20.3 fF at tt, ss and ff | fe_pad_cap, extracted |
+| DRC, LVS and extraction of rx_frontend and rx_strobe | no violation, a match | clean in the kit's KLayout deck and Magic's full rules, netgen match, 501 and 240 fF of wiring, 5,117 and 2,848 um2 | signoff/rx_frontend.toml, layout |
 | Trace loss, far-end crosstalk, pulse against inverse FFT at 800 MHz | 4.0 to 4.4 dB, -20.0 to -19.0 dB, at most 3 % | 4.198 dB, -19.53 dB, 0.0075 % | channel, channel model |
 | Logic bench failures and cases, unknown outputs after reset | 0, at least 6, 0 | 0 failures in 22 cases, 0 unknown outputs | logic bench (Verilator testbench around the model on tables the model bench measured at tt, ss and ff, Icarus reset test) |
 | zq_cal offset, sign changes, open RZQ | within 5 mV, one change in each phase, none open | 0.06 to 0.84 mV, one change in each phase, none with RZQ open | zq_cal, schematic |
 | rx_vref_dqs steps | at least 1 mV, at most 6 mV | 4.89 to 5.40 mV | vref_dqs, schematic |
-| rx_duty offset over 30 mismatch samples at tt | within 0.01 UI | -0.0047 to +0.0035 UI | duty_offset, schematic |
+| rx_duty offset over 30 mismatch samples at tt | within 0.01 UI | -0.0029 to +0.0021 UI | duty_offset, schematic |
 | io_esd capacitance beside the pad | at most 80 fF | 71.99 fF at ss (58.8 at tt, 49.7 at ff) | pad_cap, schematic |
-| Front-end dead band, Vref at 55, 75 and 90 % | at most 2 mV | 0.14, 0.18 and 0.49 mV at tt, ss and ff | threshold bench, slow pad ramps in both directions, schematic |
-| Front-end rise-to-fall skew on far-pad edges | within 10 ps | -16.2, -28.8 and -19.8 ps at tt, ss and ff, missed (signoff/pending, fe_skew) | threshold bench, schematic |
-| Front-end threshold over 30 mismatch samples at ss | within 18 mV | -13.6 to +12.2 mV | threshold bench, schematic |
-| Input-pair headroom of rx_preamp and rx_level at ss | at least 100 mV | 207.6 mV, and 162.1 mV at the worst of 30 mismatch samples | threshold bench, schematic |
-| Strobe duty error on the trained dqs_vref_code (plan) | at most 0.05 UI | 0.006, 0.016 and 0.009 UI at tt, ss and ff (codes 41, 47 and 34) | lane, schematic |
-| Sampling margin to the nearer eye edge (plan) | at least 0.1 UI | 0.311, 0.305 and 0.309 UI at tt, ss and ff; the model's sampling offset differs from the lane's by 0.012, 0.008 and 0.006 UI | lane and model |
-| Lane cost (plan) | at most 5 CPU s a compared bit | 4.54, 4.70 and 4.79 CPU s a bit at tt, ss and ff for the lane's ngspice run, one segment a corner | lane |
-| Characterisation (plan) | at most 250 CPU s a run | 399, 351 and 425 CPU s in the lane's model stage and 514, 475 and 575 CPU s in the model bench at tt, ss and ff, over the budget (signoff/pending, characterisation_cpu) | model bench and lane, model_bench_cpu_s and model_stage_cpu_s |
+| Front-end dead band, Vref at 55, 75 and 90 % | at most 2 mV | 0.19, 0.30 and 0.48 mV at tt, ss and ff | threshold bench, slow pad ramps in both directions, extracted |
+| Front-end rise-to-fall skew on far-pad edges | within 10 ps | -41.3, -49.7 and -34.2 ps at tt, ss and ff, missed (signoff/pending, fe_skew) | threshold bench, extracted |
+| Front-end threshold over 30 mismatch samples at ss | within 18 mV | -12.0 to +12.0 mV | threshold bench, extracted |
+| Input-pair headroom of rx_preamp and rx_level at ss | at least 100 mV | 169.2 mV, and 152.2 mV at the worst of 30 mismatch samples | threshold bench, extracted |
+| Strobe duty error on the trained dqs_vref_code (plan) | at most 0.05 UI | 0.056, 0.022 and 0.053 UI at tt, ss and ff (codes 43, 48 and 36), missed at tt and ff (signoff/pending, strobe_duty) | lane, extracted |
+| Sampling margin to the nearer eye edge (plan) | at least 0.1 UI | 0.341, 0.357 and 0.332 UI at tt, ss and ff; the model's sampling offset differs from the lane's by 0.011, -0.024 and -0.014 UI | lane and model, extracted |
+| Lane cost (plan) | at most 5 CPU s a compared bit | 4.89, 4.41 and 5.04 CPU s a bit at tt, ss and ff for the lane's ngspice run, one segment a corner, over at ff (signoff/pending, lane_cost) | lane, extracted |
+| Characterisation (plan) | at most 250 CPU s a run | 529, 446 and 558 CPU s in the lane's model stage and 486, 433 and 536 CPU s in the model bench at tt, ss and ff, over the budget (signoff/pending, characterisation_cpu) | model bench and lane, model_bench_cpu_s and model_stage_cpu_s |
 | Model speed | | 0.76 to 1.03 million simulated bits a CPU second over eight DQ and both dies | model bench, model_bits_per_cpu_s |
 
-Every figure above comes from that run, and the commits after it change only the README, the pending list and the documents in doc/ "Schematic" means the hand-written transistor netlists of spice/ with estimated wire loads, simulated in ngspice 45 on the kit's models, and "model" the link model of model/ around the Verilated logic of rtl/, on tables that the model bench measured on those schematics at the same corner. Nothing is extracted from a layout yet, and the flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending) with every other open item.
+Every figure above comes from that run, and the commits after it change only the README, the pending list and the documents in doc/. "Extracted" means that the benches hold rx_frontend and rx_strobe as the netlists that signoff extracts from their drawn layouts (wiring capacitance only), with every other block from its schematic. "Schematic" means the hand-written transistor netlists of spice/ alone, simulated in ngspice 45 on the kit's models, and "model" the link model of model/ around the Verilated logic of rtl/, on tables that the model bench measured at the same corner. Only the two receivers are drawn. The flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending) with every other open item.
 
-The front end's offset spread is measured and modelled apart. Over the threshold bench's 30 mismatch samples at ss the threshold (the worst of both slicers and both ramp directions) had a standard deviation of 7.5 mV and the centre between the comparators' trip points one of 6.0 mV. The model bench computes the offset sigma from each input pair's mismatch in its kit wrapper and the stage gains, and gave 4.95, 4.98 and 5.06 mV at tt, ss and ff (fe_sigma_mv), against the 6 mV that the model assumed for the slicer pair before. The formula counts the input pairs alone, so it lies below the measured spread (Link model notes, section Front-end offset against the mismatch run).
+The front end's offset spread is measured and modelled apart. Over the threshold bench's 30 mismatch samples at ss the threshold (the worst of both slicers and both ramp directions) had a standard deviation of 7.3 mV and the centre between the comparators' trip points one of 5.7 mV. The model bench computes the offset sigma from each input pair's mismatch in its kit wrapper and the stage gains, and gave 4.98, 5.01 and 5.10 mV at tt, ss and ff (fe_sigma_mv). The formula counts the input pairs alone, so it lies below the measured spread (Link model notes, section Front-end offset against the mismatch run).
 
 ### CI time
 
 | CI item | Plan's budget, CPU min | This run, CPU min |
 |---|---|---|
-| build, unit tests, model tests and signoff's own work | 8 | 6.2 |
-| lane, 3 corners (model stage and transistor lane) | 71 | 83.1 |
-| model bench, 3 corners | 14 | 26.1 |
-| zq bench, 3 corners, and the leg fault's three reruns of it | 12 | 6.0 |
-| resolve and threshold with their 30-sample runs, vref with its 20, vref_dqs, duty_offset with its 30, zq_cal, channel, pad_cap and the Vref fault | 30 | 20.8 |
-| logic bench and its fault | 3 | 2.6 |
-| turnaround, rx_frontend's configuration, flow, IBIS | 55 | not built |
-| total | 193 | 144.8 |
+| build, unit tests, model tests, both layouts and signoff's own work | 8 | 6.3 |
+| lane, 3 corners (model stage and transistor lane) | 71 | 90.6 |
+| model bench, 3 corners | 14 | 24.3 |
+| zq bench, 3 corners, and the leg fault's three reruns of it | 12 | 6.2 |
+| resolve and threshold with their 30-sample runs, vref with its 20, vref_dqs, duty_offset with its 30, zq_cal, channel, pad_cap and the Vref fault | 30 | 25.2 |
+| logic bench and its fault | 3 | 2.5 |
+| rx_frontend's configuration (resolve over 30 samples at ss; DRC, LVS, extraction, pad capacitance and the layout fault are in the first line) | 15 | 5.8 |
+| turnaround, flow, IBIS | 40 | not built |
+| total | 193 | 160.9 |
 
-The bench lines are the sums of the cpu_s that each run printed, and the first line is the rest of the total under /usr/bin/time. The lane and the model bench are over their lines because the characterisation costs 351 to 575 CPU s a run against 250. With the four items not yet built at their budgets, CI would take about 200 CPU minutes. The wall time is set by the three lanes, which take about 30 minutes each side by side; signoff runs three jobs, because each lane segment and each pulse deck holds 3.4 to 3.8 GB.
+The bench lines are the sums of the cpu_s that each run printed, and the first line is the rest of the total under /usr/bin/time. The lane and the model bench are over their lines because the characterisation costs 433 to 558 CPU s a run against 250, and the drawn receivers' extracted wiring adds to every transient. With the three items not yet built at their budgets, CI would take about 201 CPU minutes, so they must come in under their lines. The wall time is set by the three lanes, which take about 33 minutes each side by side; signoff runs three jobs, because each lane segment and each pulse deck holds 3.4 to 3.8 GB.
 
 ## Set-up and use
 
