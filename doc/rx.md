@@ -43,7 +43,7 @@ The DQS pad crosses 0.5 UI after the DQ pad, and the paths carry this offset to 
 
 ## Layout
 
-rx_frontend and rx_strobe are drawn in Magic by layout/rx_frontend.tcl and layout/rx_strobe.tcl, which place the kit's device generators and wire them by coordinates. Both source layout/receiver.tcl, which holds the drawing helpers and the amplifier chain, so the strobe's pre-amplifier and rx_level are the same drawing as the data path's and carry the same wiring. `make layout` writes build/gds/rx_frontend.gds and build/gds/rx_strobe.gds, and `make layout_plot` renders doc/plots/layout.png from the first. Both cells are flat, so their extracted netlists hold no rx_preamp or rx_level subcircuit and the schematics stay in use for everything else.
+rx_frontend and rx_strobe are drawn in Magic by layout/rx_frontend.tcl and layout/rx_strobe.tcl, which place the kit's device generators and wire them by coordinates. Both source layout/receiver.tcl, which holds the drawing helpers and the amplifier chain, so the strobe's pre-amplifier and rx_level are the same drawing as the data path's and carry the same wiring. `make layout` writes build/gds/rx_frontend.gds and build/gds/rx_strobe.gds, and `make layout_plot` renders doc/plots/layout.png from the first (the committed plot is of revision 532d266). Both cells are flat, so their extracted netlists hold no rx_preamp or rx_level subcircuit and the schematics stay in use for everything else.
 
 Every transistor is a single-finger generator unit in its own li guard ring, p-tap for nfets and n-tap in nwell for pfets. Units of one width in a row share their ring sides, and each row's supply rail runs in li, contacts and m1 along its bottom ring side. m1 carries the device terminals, the rails and the gate stubs, m2 the horizontal tracks, m3 the vertical spines, and m4 only the MIM top plates. The left edge holds the m3 supply spines and a corridor of m3 spines for the nets that pass between sections (ibias, preamp_p/n, level_p/n, data_p/n). Ports are labelled on m3, pad (dqs_pad in rx_strobe), vref, ibias, vss and vdd at the bottom edge and the clocks and q outputs at the top edge.
 
