@@ -50,6 +50,8 @@ let pad_cap_ff = $worstv * 1e15
 let pad_cap_swing_ff = $swingv * 1e15
 echo "pad_cap_ff = $&pad_cap_ff"
 echo "pad_cap_swing_ff = $&pad_cap_swing_ff"
+* cpu_s from /proc, because this ngspice's rusage counts wall time
+shell $ROOT/build/bin/cputime --ancestor ngspice || echo error: no cpu time for this run
 .endc
 
 .end

@@ -122,14 +122,22 @@ proc tap {unit terminal y} {
     return $x
 }
 
-# the amplifier chain that both receivers share, from the pad end: pre-amplifier, then rx_level,
-# joined by the ibias and preamp_p/n corridor spines across the gap
-proc draw_chain {gap} {
+# sections stand this far apart, joined by their corridor spines
+set section_gap 1.0
+
+# the amplifier chain that both receivers share, from the pad end: pre-amplifier, rx_level and the
+# receiver's own buffer section drawn by the proc named, in a new cell CELL_build
+proc draw_chain {cell buffers} {
+    global section_gap
+    load ${cell}_build -force
+    snap internal
     set preamp [draw_preamp 0.0]
-    set level [draw_level [expr {[dict get $preamp top] + $gap}]]
-    m3v 4.0 [dict get $preamp top] [expr {[dict get $preamp top] + $gap}]
+    set level [draw_level [expr {[dict get $preamp top] + $section_gap}]]
+    set buffer [$buffers [expr {[dict get $level top] + $section_gap}]]
+    m3v 4.0 [dict get $preamp top] [expr {[dict get $preamp top] + $section_gap}]
     foreach net {preamp_p preamp_n} { bridge $preamp $level $net }
-    return [list $preamp $level]
+    foreach net {level_p level_n} { bridge $level $buffer $net }
+    return [list $preamp $level $buffer]
 }
 
 # joins a net's spine across the gap between two stacked sections

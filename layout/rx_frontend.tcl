@@ -24,6 +24,26 @@ proc buf_source {unit y} {
     m1v [dict get $unit outer] $y [dict get $unit ylo]
 }
 
+# Each row names a net, its nfet units and track height, then its pfet units and track height.
+# Every unit's drain (its inner column) or gate joins the net's spine on an m2 track.
+proc buf_tracks {spines terminal rows} {
+    foreach {name nunits ny punits py} $rows {
+        foreach {units y} [list $nunits $ny $punits $py] {
+            set xs [list [dict get $spines $name]]
+            foreach unit $units {
+                if {$terminal eq "g"} {
+                    lappend xs [tap $unit g $y]
+                } else {
+                    lappend xs [dict get $unit inner]
+                    via1 [dict get $unit inner] $y
+                }
+            }
+            m2h $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            via2 [dict get $spines $name] $y
+        }
+    }
+}
+
 # one chain and its loads, side -1 for p (left) and +1 for n (right)
 proc buf_half {axis side rows} {
     dict with rows {}
@@ -62,40 +82,18 @@ proc buf_half {axis side rows} {
         buf_source $unit $y2
     }
 
-    # drains
-    set rows_drain [list \
+    # drains, then gates
+    set spines [array get spine]
+    buf_tracks $spines d [list \
         delay_mid  [list $delay_n1] [expr {$y1 + 1.0}] [list $delay_p1] [expr {$y2 + 1.2}] \
         buffer_mid [list $buffer_n1] [expr {$y1 + 1.9}] [list $buffer_p1] [expr {$y2 + 3.6}] \
         delayed    $delay_n2 [expr {$y1 + 2.8}] $delay_p2 [expr {$y2 + 2.4}] \
         data       $buffer_n2 [expr {$y1 + 3.7}] $buffer_p2 [expr {$y2 + 4.8}]]
-    foreach {name nunits ny punits py} $rows_drain {
-        foreach {units y} [list $nunits $ny $punits $py] {
-            set xs [list $spine($name)]
-            foreach unit $units {
-                lappend xs [dict get $unit inner]
-                via1 [dict get $unit inner] $y
-            }
-            m2h $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-            via2 $spine($name) $y
-        }
-    }
-
-    # gates
-    set rows_gate [list \
+    buf_tracks $spines g [list \
         level      [list $delay_n1] [expr {$y1 + 5.4}] [list $delay_p1] [expr {$y2 + 7.45}] \
         delayed    [list $buffer_n1] [expr {$y1 + 5.9}] [list $buffer_p1] [expr {$y2 + 8.45}] \
         delay_mid  $delay_n2 [expr {$y1 + 6.4}] $delay_p2 [expr {$y2 + 7.95}] \
         buffer_mid $buffer_n2 [expr {$y1 + 6.9}] $buffer_p2 [expr {$y2 + 8.95}]]
-    foreach {name nunits ny punits py} $rows_gate {
-        foreach {units y} [list $nunits $ny $punits $py] {
-            set xs [list $spine($name)]
-            foreach unit $units {
-                lappend xs [tap $unit g $y]
-            }
-            m2h $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-            via2 $spine($name) $y
-        }
-    }
 
     # loads: one nfet w 4 and four pfets w 0.5 each, every terminal but the gate on the rail
     set gates {}
@@ -461,14 +459,8 @@ proc draw_slicers {y0} {
 
 # sections stacked from the pad end, joined by the corridor spines
 
-load rx_frontend_build -force
-snap internal
-
-set gap 1.0
-lassign [draw_chain $gap] preamp level
-set buffers [draw_buffers [expr {[dict get $level top] + $gap}]]
-set slicers [draw_slicers [expr {[dict get $buffers top] + $gap}]]
-foreach net {level_p level_n} { bridge $level $buffers $net }
+lassign [draw_chain rx_frontend draw_buffers] preamp level buffers
+set slicers [draw_slicers [expr {[dict get $buffers top] + $section_gap}]]
 foreach net {data_p data_n} { bridge $buffers $slicers $net }
 
 foreach net {pad vref ibias} { pin $net m3 {*}[dict get $preamp pins $net] }

@@ -88,13 +88,7 @@ proc draw_strobe_buffers {y0} {
 
 # the same chain as rx_frontend's, so that the strobe's delay tracks the data's, then the two clock buffers
 
-load rx_strobe_build -force
-snap internal
-
-set gap 1.0
-lassign [draw_chain $gap] preamp level
-set buffers [draw_strobe_buffers [expr {[dict get $level top] + $gap}]]
-foreach net {level_p level_n} { bridge $level $buffers $net }
+lassign [draw_chain rx_strobe draw_strobe_buffers] preamp level buffers
 
 pin dqs_pad m3 {*}[dict get $preamp pins pad]
 foreach net {vref ibias} { pin $net m3 {*}[dict get $preamp pins $net] }
