@@ -61,7 +61,7 @@ Every transistor is a single-finger generator unit in its own li guard ring, p-t
 | extracted wiring capacitance (fF) | 501 | 240 |
 | pad capacitance at 800 MHz, pad at Vref, worst of three Vref codes (fF) | 20.2, 19.9 and 20.3 at tt, ss and ff | |
 
-The figures come from the sign-off run of revision 532d266: signoff's own extraction (capacitance only) in signoff/rx_frontend.toml, and its fe_pad_cap bench on the extracted front end. DRC (the kit's KLayout deck and Magic's full rules) and netgen LVS pass for both cells. Antenna and density rules are not run. The schematic loses its estimated wire loads, because LVS refuses ideal elements, and the layouts carry the wiring instead.
+The figures come from the sign-off runs of revisions 532d266 and 2625481, which draw the same GDS: signoff's own extraction (capacitance only) in signoff/rx_frontend.toml, and its fe_pad_cap bench on the extracted front end. DRC (the kit's KLayout deck and Magic's full rules) and netgen LVS pass for both cells. Antenna and density rules are not run. The schematic loses its estimated wire loads, because LVS refuses ideal elements, and the layouts carry the wiring instead.
 
 ## Results
 
