@@ -80,6 +80,8 @@ Training sequence
 
 Training starts when reset is released or when the restart bit is written, and every step has a fixed length. The whole sequence takes 3,652 clk100 cycles, and train_done rises 36.56 us after rst_n is released (logic testbench on the link model, every corner). Both dies run the same schedule, so a die that starts late is the only way for the two to fall out of step.
 
+The ZQ codes hold the impedance within ±10% only near the die temperature and VDDQ at which they were calibrated, and codes held across the 0 to 105 °C range take the pull-down outside it (doc/zq_cal.md, section Timing and supply). The logic calibrates only after reset or a restart, so after a change of die temperature or VDDQ a restart must be written to both dies in the same clk100 cycle, which also repeats the strobe threshold and Vref training.
+
 .. list-table::
    :header-rows: 1
 

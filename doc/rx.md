@@ -89,12 +89,14 @@ The figures below are from `signoff sim` runs of the schematics with estimated w
 | rx_current_ma | 1.42 | 1.40 | 1.46 | benches/rx_path.sp |
 | strobe_current_ma | 1.74 | 1.69 | 1.83 | benches/rx_path.sp |
 | smallest pad step decided, held 700 ps ahead (before the drawn front end) | 10 mV (151 ps) | 20 mV (241 ps) | 5 mV (109 ps) | benches/slicer.sp |
-| t_resolve_ps | 144.3 | 201.2 | 108.2 | benches/resolve.sp |
-| wrong_decisions (of 12) | 0 | 0 | 0 | benches/resolve.sp |
-| t_resolve_ps, worst of 30 mismatch samples | not run | 220.5 | not run | benches/resolve.sp |
-| wrong_decisions over 30 mismatch samples | not run | 0 | not run | benches/resolve.sp |
+| t_resolve_ps, levels held two UI, at the slicer inputs 250 ps before the clock | 144.3 | 201.2 | 108.2 | benches/resolve.sp |
+| wrong_decisions (of 12), the same levels | 0 | 0 | 0 | benches/resolve.sp |
+| t_resolve_ps, the same levels, worst of 30 mismatch samples | not run | 220.5 | not run | benches/resolve.sp |
+| wrong_decisions over 30 mismatch samples, the same levels | not run | 0 | not run | benches/resolve.sp |
 
 The threshold, resolve and rx_path figures are from runs after the push-pull stage entered rx_level. The pre-amplifier figures are from runs before it, because rx_preamp did not change. The skew misses its 10 ps budget (doc/notes/rx.md).
+
+The resolve figures hold for a level held for two UI that reaches the slicer inputs 250 ps before the clock, which is how benches/resolve.sp places it. A ±40 mV level in one-UI bits, centre-aligned with the strobe at the pads, fails the 250 ps at ss, because the amplifier chain carries a small step to the data pair later than the full-swing strobe edge to the clocks, so the level reaches the slicer inputs at the clock. This was found on the extracted front end with the extracted rx_strobe making both clocks, in a run outside the repository's testbenches, and no testbench here runs the case. The lane never meets so small a level, because its far-pad eye at ss is 461.5 mV high (README results).
 
 ### Bias spread
 
@@ -131,7 +133,7 @@ strobe_duty_error_ui compares clk_e with clk_o and cannot see a stretch common t
 
 benches/rx_path.sp drives the DQ pad with 48 PRBS7 bits (80 ps edges) and the DQS pad with an 800 MHz square wave 0.5 UI later, both from VDDQ down to 0.51 VDDQ. Both Vref inputs are ideal sources at 75.5 % of VDDQ, which keeps the run near one minute. The seven other slices on each phase are rx_slicer and rx_srlatch instances with their data inputs tied to the rails. The first two bits are not compared. strobe_skew_ps is the mean of the rising and falling data delays (pad crossing to the data_p and data_n crossing) less the delay from the DQS pad to clk_e or clk_o at mid-rail, whichever differs more. strobe_duty_error_ui compares the interval from clk_e to clk_o with one UI.
 
-benches/resolve.sp drives the pad through 34 ohm at Vref +40 mV and steps it to -40 mV and back every 1.25 ns, so the second rising edge of each slicer clock decides -40 mV and the third +40 mV, and each of these decisions differs from the one before. A short transient at code 0 first measures the pad-to-slicer delay, and the first step is then placed so that the data pair crosses 250 ps ahead of clk_e's second rising edge, as the strobe places it in the link. Both SR latches start holding a one, as after the idle line, so the first timed decision of each slicer follows a settled one. The clocks come through 50 ohm with 50 ps edges, a small inverter and a copy of rx_clkbuf, and carry the seven other slices' clock gates and 150 fF of wire. The copies are drawn in the testbench from kit devices, so that rx_frontend is the testbench's only cell and signoff judges its resolve rows on the drawn front end alone. t_resolve_ps is the worst of the 12 timed decisions (two slicers, two signs, codes 0, 36 and 63), from the clock at VDD/2 to q at VDD/2. A decision that does not move q the right way within 600 ps counts in wrong_decisions and as 1000 ps. Its measure q_edge then finds no crossing, so the testbench entry lists q_edge in may_fail.
+benches/resolve.sp drives the pad through 34 ohm at Vref +40 mV and steps it to -40 mV and back every 1.25 ns, so the second rising edge of each slicer clock decides -40 mV and the third +40 mV, and each of these decisions differs from the one before. A short transient at code 0 first measures the pad-to-slicer delay, and the first step is then placed so that the data pair crosses 250 ps ahead of clk_e's second rising edge. The forwarded strobe gives the data this lead only when the pad swings fully, as the lane's data does. Both SR latches start holding a one, as after the idle line, so the first timed decision of each slicer follows a settled one. The clocks come through 50 ohm with 50 ps edges, a small inverter and a copy of rx_clkbuf, and carry the seven other slices' clock gates and 150 fF of wire. The copies are drawn in the testbench from kit devices, so that rx_frontend is the testbench's only cell and signoff judges its resolve rows on the drawn front end alone. t_resolve_ps is the worst of the 12 timed decisions (two slicers, two signs, codes 0, 36 and 63), from the clock at VDD/2 to q at VDD/2. A decision that does not move q the right way within 600 ps counts in wrong_decisions and as 1000 ps. Its measure q_edge then finds no crossing, so the testbench entry lists q_edge in may_fail.
 
 Vref comes from a copy of the rx_vref string with the switches of fine and coarse lines 0, 4 and 7 (benches/vref_paths.spice), whose select lines are driven by testbench levels because the decoder is static at each code. The copy keeps 24 of the 296 transistors of rx_vref. benches/vref_paths.sp compares it with rx_vref at the three codes. The tap voltage agrees within 11 uV and the source resistance within 0.003 % at every corner, and the impedance above 200 MHz within 7 %. Between 1 and 200 MHz the copy reads up to 17 % high, because the junctions of the omitted switches along the string are missing. That band hardly acts within a 4.6 ns transient, and with the whole switch matrix in the copy the ss figure moved by 0.2 ps.
 

@@ -36,6 +36,8 @@ q is high when the selected node is above the reference. cmp takes q_b in the pu
 
 zq_clk runs at 10 MHz, high for 20 ns and low for 80 ns (two and eight periods of clk100). The code and sel_pd change on or after its falling edge, so each comparison sees 80 ns of settling. The decision takes a few ns after the rising edge, and the latch holds it through the precharge. cmp is asynchronous to clk100 and is synchronised in the logic.
 
+The calibrated codes hold the driver within 34 ohm ±10% only near the die temperature and VDDQ at which they were found. The logic calibrates only after reset or a restart, so after a change of die temperature or VDDQ a restart must be written to both dies in the same clk100 cycle, which also repeats the strobe and Vref training. Codes found at one end of the 0 to 105 °C range and held at the other, with VDDQ at its low or high limit, can take the pull-down outside ±10% at tt, ss and ff, because the resistor and the transistor of its unit both rise with temperature. The pull-up stays within. This comes from a run outside the repository's testbenches, and no testbench here holds the codes across temperature.
+
 The cell has no enable. One branch of replicas is always on, so the cell draws about 4.5 mA from vddq at tt in either phase (zq_idd_pu_ma and zq_idd_pd_ma), during and after training. This current is not part of the driver and termination energy.
 
 ## Results
