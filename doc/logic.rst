@@ -80,7 +80,7 @@ Training sequence
 
 Training starts when reset is released or when the restart bit is written, and every step has a fixed length. The whole sequence takes 3,652 clk100 cycles, and train_done rises 36.56 us after rst_n is released (logic testbench on the link model, every corner). Both dies run the same schedule, so a die that starts late is the only way for the two to fall out of step.
 
-The ZQ codes hold the impedance within ±10% only near the die temperature and VDDQ at which they were calibrated, and codes held across the 0 to 105 °C range take the pull-down outside it (doc/zq_cal.md, section Timing and supply). The logic calibrates only after reset or a restart, so after a change of die temperature or VDDQ a restart must be written to both dies in the same clk100 cycle, which also repeats the strobe threshold and Vref training.
+The ZQ codes hold the impedance within ±10% only near the die temperature and VDDQ at which they were calibrated, and codes held across the 0 to 105 °C range can take the pull-down outside it (doc/zq_cal.md, section Timing and supply). The logic calibrates only after reset or a restart, so a restart must be written after a change of die temperature or VDDQ, and it also repeats the strobe threshold and Vref training. A restart is written to both dies in the same clk100 cycle, because the two schedules must stay in step.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ The registers are on APB at clk100, 32 bits wide and word aligned. An unmapped o
      - read
      - [15:0] clk100 cycles from the start of training to train_done
 
-An override replaces the trained or calibrated code at its pin and leaves the training logic unchanged, so clearing the enable restores the trained code. A restart must be written to both dies in the same clk100 cycle, because the two schedules must stay in step.
+An override replaces the trained or calibrated code at its pin and leaves the training logic unchanged, so clearing the enable restores the trained code.
 
 Verification
 ------------

@@ -30,7 +30,7 @@ Figures from the sign-off run of `.ci/run` on a clean clone of revision 2625481,
 | Vref margin to the 1e-12 contour (stretch) | at least 60 mV | 204, 177 and 230 mV at tt, ss and ff (estimate, with 2 ps rms clock jitter, the front end's offset sigma of 4.98 to 5.10 mV and the pre-amplifier's noise) | model bench, on tables of the extracted receivers |
 | Vref lowest and highest tap | at most 55.0 %, at least 90.0 % | 54.80 %, 90.40 % at tt, ss and ff | vref, schematic |
 | Vref step, largest and smallest | at most 12 mV, at least 1 mV | 10.68 mV at ff, 9.66 mV at ss; 10.35 and 9.96 mV over 20 mismatch samples at tt | vref, schematic |
-| Resolve of +-40 mV at the pad, each level held for two UI and reaching the slicer inputs 250 ps before the clock | at most 250 ps | 157, 229 and 116 ps at tt, ss and ff; 225.8 to 235.6 ps over 30 mismatch samples at ss, no wrong decision (the same figures are fe_resolve_mm of signoff/rx_frontend.toml). A +-40 mV level in one-UI bits, centre-aligned with the strobe at the pads, reaches the slicer inputs at the clock and fails the 250 ps at ss (doc/rx.md, section Results) | resolve, extracted |
+| Resolve of +-40 mV at the pad, each level held for two UI and reaching the slicer inputs 250 ps before the clock | at most 250 ps | 157, 229 and 116 ps at tt, ss and ff; 225.8 to 235.6 ps over 30 mismatch samples at ss, no wrong decision (the same figures are fe_resolve_mm of signoff/rx_frontend.toml). A +-40 mV level in one-UI bits, centre-aligned with the strobe at the pads, reaches the slicer inputs at the clock and fails the 250 ps at ss (a run outside the testbenches, doc/rx.md, section Results) | resolve, extracted |
 | Front-end pad capacitance at 800 MHz, pad at Vref (plan, row of signoff/rx_frontend.toml) | at most 30 fF | 20.2, 19.9 and 20.3 fF at tt, ss and ff | fe_pad_cap, extracted |
 | DRC, LVS and extraction of rx_frontend and rx_strobe | no violation, a match | clean in the kit's KLayout deck and Magic's full rules, netgen match, 501 and 240 fF of wiring, 5,117 and 2,848 um2 | signoff/rx_frontend.toml, layout |
 | Trace loss, far-end crosstalk, pulse against inverse FFT at 800 MHz | 4.0 to 4.4 dB, -20.0 to -19.0 dB, at most 3 % | 4.198 dB, -19.53 dB, 0.0075 % | channel, channel model |

@@ -90,13 +90,13 @@ The figures below are from `signoff sim` runs of the schematics with estimated w
 | strobe_current_ma | 1.74 | 1.69 | 1.83 | benches/rx_path.sp |
 | smallest pad step decided, held 700 ps ahead (before the drawn front end) | 10 mV (151 ps) | 20 mV (241 ps) | 5 mV (109 ps) | benches/slicer.sp |
 | t_resolve_ps, levels held two UI, at the slicer inputs 250 ps before the clock | 144.3 | 201.2 | 108.2 | benches/resolve.sp |
-| wrong_decisions (of 12), the same levels | 0 | 0 | 0 | benches/resolve.sp |
-| t_resolve_ps, the same levels, worst of 30 mismatch samples | not run | 220.5 | not run | benches/resolve.sp |
-| wrong_decisions over 30 mismatch samples, the same levels | not run | 0 | not run | benches/resolve.sp |
+| wrong_decisions (of 12) | 0 | 0 | 0 | benches/resolve.sp |
+| t_resolve_ps, worst of 30 mismatch samples | not run | 220.5 | not run | benches/resolve.sp |
+| wrong_decisions over 30 mismatch samples | not run | 0 | not run | benches/resolve.sp |
 
 The threshold, resolve and rx_path figures are from runs after the push-pull stage entered rx_level. The pre-amplifier figures are from runs before it, because rx_preamp did not change. The skew misses its 10 ps budget (doc/notes/rx.md).
 
-The resolve figures hold for a level held for two UI that reaches the slicer inputs 250 ps before the clock, which is how benches/resolve.sp places it. A ±40 mV level in one-UI bits, centre-aligned with the strobe at the pads, fails the 250 ps at ss, because the amplifier chain carries a small step to the data pair later than the full-swing strobe edge to the clocks, so the level reaches the slicer inputs at the clock. This was found on the extracted front end with the extracted rx_strobe making both clocks, in a run outside the repository's testbenches, and no testbench here runs the case. The lane never meets so small a level, because its far-pad eye at ss is 461.5 mV high (README results).
+Every resolve figure holds only for levels placed as benches/resolve.sp places them. A ±40 mV level in one-UI bits, centre-aligned with the strobe at the pads, fails the 250 ps at ss, because the amplifier chain carries a small step to the data pair later than the full-swing strobe edge to the clocks, so the level reaches the slicer inputs at the clock. This was found on the extracted front end with the extracted rx_strobe making both clocks, in a run outside the repository's testbenches, and no testbench here runs the case. The lane never meets so small a level, because its far-pad eye at ss is 461.5 mV high (README results).
 
 ### Bias spread
 
