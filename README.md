@@ -14,7 +14,7 @@ tayra-stack is a bidirectional DQ slice and its forwarded strobe for a stacked-d
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of revision 2625481, with the locked limits beside it and an empty HOME, on the 8-core machine with signoff running three jobs. It took 56.3 minutes of wall time and 170.3 CPU minutes (user 9,960.1 s and system 256.2 s under /usr/bin/time), against the 200 CPU minutes allowed and the 30 minutes of wall time aimed for. signoff/rx_frontend.toml ended in SIGNOFF PASS: DRC, LVS and extraction of both drawn receivers, fe_resolve_mm, the pad capacitance row and the layout fault (layout_slicer_clocks_crossed, caught by LVS). signoff/tayra.toml ended in SIGNOFF OPEN, which is not a sign-off: its spec group met 41 of 49 items, the 7 rows of the flow and the IBIS view are not built, and fe_skew is missed, each in signoff/pending. Its faults group caught all three of its planted faults (leg_finger_code_bit in the zq bench, logic_ones_over_128 and vref_taps_crossed).
+Figures from the sign-off run of `.ci/run` on a clean clone of revision 1614dd2, with the locked limits beside it and an empty HOME, on the 8-core machine with signoff running three jobs. It took 23.7 minutes of wall time and 72.6 CPU minutes (user 4,214.7 s and system 141.3 s under /usr/bin/time), against the 200 CPU minutes allowed and the 30 minutes of wall time aimed for. signoff/rx_frontend.toml ended in SIGNOFF PASS: DRC, LVS and extraction of both drawn receivers, fe_resolve_mm, the pad capacitance row and the layout fault (layout_slicer_clocks_crossed, caught by LVS). signoff/tayra.toml ended in SIGNOFF OPEN, which is not a sign-off: its spec group met 41 of 49 items, the 7 rows of the flow and the IBIS view are not built, and fe_skew is missed, each in signoff/pending. Its faults group caught all three of its planted faults (leg_finger_code_bit in the zq bench, logic_ones_over_128 and vref_taps_crossed).
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -45,9 +45,9 @@ Figures from the sign-off run of `.ci/run` on a clean clone of revision 2625481,
 | Input-pair headroom of rx_preamp and rx_level at ss | at least 100 mV | 169.2 mV, and 152.2 mV at the worst of 30 mismatch samples | threshold bench, extracted |
 | Strobe duty error on the trained dqs_vref_code (plan) | at most 0.05 UI | 0.056, 0.022 and 0.053 UI at tt, ss and ff (codes 43, 48 and 36), missed at tt and ff (signoff/pending, strobe_duty) | lane, extracted |
 | Sampling margin to the nearer eye edge (plan) | at least 0.1 UI | 0.341, 0.357 and 0.332 UI at tt, ss and ff; the model's sampling offset differs from the lane's by 0.011, -0.024 and -0.014 UI | lane and model, extracted |
-| Lane cost (plan) | at most 5 CPU s a compared bit | 5.15, 4.55 and 5.35 CPU s a bit at tt, ss and ff for the lane's ngspice run, one segment a corner, over at tt and ff (signoff/pending, lane_cost) | lane, extracted |
-| Characterisation (plan) | at most 250 CPU s a run | 546, 478 and 616 CPU s in the lane's model stage and 514, 456 and 584 CPU s in the model bench at tt, ss and ff, over the budget (signoff/pending, characterisation_cpu) | model bench and lane, model_bench_cpu_s and model_stage_cpu_s |
-| Model speed | | 0.76 to 1.03 million simulated bits a CPU second over eight DQ and both dies | model bench, model_bits_per_cpu_s |
+| Lane cost (plan) | at most 5 CPU s a compared bit | 2.57, 2.22 and 2.55 CPU s a bit at tt, ss and ff for the lane's ngspice run, one segment a corner; 5.15, 4.55 and 5.35 in the run of 2625481, whose CI took 2.3 times the CPU time, so it stays open (signoff/pending, lane_cost) | lane, extracted |
+| Characterisation (plan) | at most 250 CPU s a run | 213, 173 and 238 CPU s in the lane's model stage and 197, 162 and 227 CPU s in the model bench at tt, ss and ff; 546 to 616 and 456 to 584 CPU s in the run of 2625481, so it stays open (signoff/pending, characterisation_cpu) | model bench and lane, model_bench_cpu_s and model_stage_cpu_s |
+| Model speed | | 2.23 to 2.88 million simulated bits a CPU second over eight DQ and both dies | model bench, model_bits_per_cpu_s |
 
 Every figure above comes from that run, and the commits after it change only the README, the pending list and the documents in doc/. "Extracted" means that the benches hold rx_frontend and rx_strobe as the netlists that signoff extracts from their drawn layouts (wiring capacitance only), with every other block from its schematic. "Schematic" means the hand-written transistor netlists of spice/ alone, simulated in ngspice 45 on the kit's models, and "model" the link model of model/ around the Verilated logic of rtl/, on tables that the model bench measured at the same corner. Only the two receivers are drawn. The flow and the IBIS view are not built, so their rows stand in [signoff/pending](signoff/pending) with every other open item.
 
@@ -57,17 +57,17 @@ The front end's offset spread is measured and modelled apart. Over the threshold
 
 | CI item | Plan's budget, CPU min | This run, CPU min |
 |---|---|---|
-| build, unit tests, model tests, both layouts and signoff's own work | 8 | 5.8 |
-| lane, 3 corners (model stage and transistor lane) | 71 | 95.7 |
-| model bench, 3 corners | 14 | 26.0 |
-| zq bench, 3 corners, and the leg fault's three reruns of it | 12 | 8.4 |
-| resolve and threshold with their 30-sample runs, vref with its 20, vref_dqs, duty_offset with its 30, zq_cal, channel, pad_cap and the Vref fault | 30 | 25.5 |
-| logic bench and its fault | 3 | 2.7 |
-| rx_frontend's configuration (resolve over 30 samples at ss and the pad capacitance; DRC, LVS, extraction and the layout fault are in the first line) | 15 | 6.2 |
+| build, unit tests, model tests, both layouts and signoff's own work | 8 | 3.3 |
+| lane, 3 corners (model stage and transistor lane) | 71 | 43.7 |
+| model bench, 3 corners | 14 | 9.8 |
+| zq bench, 3 corners, and the leg fault's three reruns of it | 12 | 2.6 |
+| resolve and threshold with their 30-sample runs, vref with its 20, vref_dqs, duty_offset with its 30, zq_cal, channel, pad_cap and the Vref fault | 30 | 10.1 |
+| logic bench and its fault | 3 | 1.1 |
+| rx_frontend's configuration (resolve over 30 samples at ss and the pad capacitance; DRC, LVS, extraction and the layout fault are in the first line) | 15 | 2.0 |
 | turnaround, flow, IBIS | 40 | not built |
-| total | 193 | 170.3 |
+| total | 193 | 72.6 |
 
-The bench lines are the sums of the cpu_s that each run printed, and the first line is the rest of the total under /usr/bin/time. The lane and the model bench are over their lines because the characterisation costs 456 to 616 CPU s a run against 250, and the drawn receivers' extracted wiring adds to every transient. With the three items not yet built at their budgets, CI would take about 210 CPU minutes, over the 200 allowed, so they must come in under their lines or the lane and model bench must come down. The same commit's figures were unchanged from the run of revision 532d266 (52.5 minutes, 160.9 CPU minutes); the CPU times differ between the two runs by up to 10 %. The wall time is set by the three lanes, which take about 35 minutes each side by side; signoff runs three jobs, because each lane segment and each pulse deck holds 3.4 to 3.8 GB.
+The bench lines are the sums of the cpu_s that each run printed, and the first line is the rest of the total under /usr/bin/time. Every circuit figure of this run is the same as in the run of revision 2625481 (56.3 minutes, 170.3 CPU minutes), which took 2.3 times the CPU time for the same work, and the lane then took 95.7 CPU minutes against its line of 71 and the model bench 26.0 against 14. The CPU budgets therefore hold in this run but not in that one, and the lane cost, the characterisation and the zq_cal deck stay open in signoff/pending. With the three items not yet built at their budgets, this run's CI would take about 113 CPU minutes, and that of 2625481 about 210. The wall time is set by the three lanes, which take about 15 minutes each side by side; signoff runs three jobs, because each lane segment and each pulse deck holds 3.4 to 3.8 GB.
 
 ## Set-up and use
 
